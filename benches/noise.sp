@@ -1,0 +1,36 @@
+Rivaq noise: input-referred charge noise at the high-range output
+.include benches/sipm.spice
+.include benches/rivaq_bench.spice
+.include circuits/range_split.spice
+.include circuits/rivaq_channel.spice
+
+vsupply supply 0 {vdd}
+vvth vth 0 0.253
+vpz3 pz3 0 {vdd}
+vpz2 pz2 0 0
+vpz1 pz1 0 0
+vpz0 pz0 0 0
+xbench supply vth pz3 pz2 pz1 pz0 det out_hi out_lo trig rivaq_bench
+
+* gain pulse, and the noise input drawn from the detector node like the SiPM current
+xpulse det 0 sipm_pulse q=38.4p t0=2u
+inoise det 0 dc 0 ac 1
+
+
+.control
+set num_threads=1
+tran 2n 3.2u
+meas tran base avg v(out_hi) from=1.7u to=1.98u
+meas tran top max v(out_hi) from=2u to=3.2u
+let gain = (top - base) / 38.4e-12
+let gain_mv_pc = gain * 1e-9
+set gain_v_per_c = "$&gain"
+echo "gain_mv_pc = $&gain_mv_pc"
+noise v(out_hi) inoise dec 20 100 1g
+setplot noise2
+let enc = onoise_total / $gain_v_per_c * 1e15
+let output_noise_uv = onoise_total * 1e6
+echo "output_noise_uv = $&output_noise_uv"
+echo "enc_fc = $&enc"
+.endc
+.end

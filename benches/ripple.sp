@@ -1,0 +1,37 @@
+Rivaq ripple: 3 mV on the supply at 1 MHz and 3 MHz, referred to input charge
+.include benches/sipm.spice
+.include benches/rivaq_bench.spice
+.include circuits/range_split.spice
+.include circuits/rivaq_channel.spice
+
+vsupply supply 0 dc {vdd} ac 3m
+vvth vth 0 0.253
+vpz3 pz3 0 {vdd}
+vpz2 pz2 0 0
+vpz1 pz1 0 0
+vpz0 pz0 0 0
+xbench supply vth pz3 pz2 pz1 pz0 det out_hi out_lo trig rivaq_bench
+xpulse det 0 sipm_pulse q=38.4p t0=2u
+
+.save v(out_hi) v(xbench.in)
+
+.control
+set num_threads=1
+tran 2n 3.2u
+meas tran base avg v(out_hi) from=1.7u to=1.98u
+meas tran top max v(out_hi) from=2u to=3.2u
+let gain = (top - base) / 38.4e-12
+set gain_v_per_c = "$&gain"
+ac lin 3 1meg 3meg
+let q = abs(v(out_hi)) / $gain_v_per_c * 1e15
+let vin = abs(v(xbench.in)) * 1e6
+let q_1mhz_fc = q[0]
+let q_3mhz_fc = q[2]
+let vin_1mhz_uv = vin[0]
+let vin_3mhz_uv = vin[2]
+echo "q_1mhz_fc = $&q_1mhz_fc"
+echo "q_3mhz_fc = $&q_3mhz_fc"
+echo "vin_1mhz_uv = $&vin_1mhz_uv"
+echo "vin_3mhz_uv = $&vin_3mhz_uv"
+.endc
+.end

@@ -1,0 +1,30 @@
+* The channel as it sits on the board: SiPM on IN, a bonded supply, static pins
+* driven through their source impedance, each output loaded by its next stage.
+
+.subckt rivaq_bench SUPPLY VTH_SET PZ3_SET PZ2_SET PZ1_SET PZ0_SET DET OUT_HI OUT_LO TRIG
+
+* SUPPLY
+lsupply SUPPLY supply_pad 1n
+rsupply supply_pad vdd 0.2
+cpad_supply supply_pad 0 1p
+
+* SIPM
+xsipm in DET 0 sipm
+
+* STATIC PINS
+rvth VTH_SET vth 1k
+rpz3 PZ3_SET pz3 1k
+rpz2 PZ2_SET pz2 1k
+rpz1 PZ1_SET pz1 1k
+rpz0 PZ0_SET pz0 1k
+
+* CHANNEL
+xchannel in vth pz3 pz2 pz1 pz0 OUT_HI OUT_LO TRIG vdd 0 rivaq_channel
+
+* NEXT STAGES
+* TRIG drives a kit buffer; each shaper output a 1 pF sampling stage to come.
+xtrig_buffer trig_buffered TRIG vdd 0 sg13g2_buf_1
+ctrig_load trig_buffered 0 5f
+csample_high OUT_HI 0 1p
+csample_low OUT_LO 0 1p
+.ends rivaq_bench

@@ -1,0 +1,83 @@
+.subckt shaper IIN OUT VBL VCLIP VCM2 VCM PZ3 PZ2 PZ1 PZ0 IB VDD VSS
+
+* BIAS
+xmpb IB IB VDD VDD sg13_lv_pmos w=10u l=1u ng=1          ; 10u reference diode, PMOS unit
+xcib VDD IB cap_cmim w=81.6u l=81.6u                     ; 10p, PMOS gates follow VDD ripple
+xmpn NB IB VDD VDD sg13_lv_pmos w=10u l=1u ng=1
+xmnb NB NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1           ; NMOS unit
+xmpc VCP VCP VDD VDD sg13_lv_pmos w=2u l=1u ng=1         ; weak diode, 0.25 V on the fold sources
+xmnc VCP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
+
+* STAGE 1 TRANSIMPEDANCE
+xmt1 S1 NB VSS VSS sg13_lv_nmos w=32u l=1u ng=16         ; 160u tail
+xm1a FA IIN S1 VSS sg13_lv_nmos w=160u l=1u ng=16        ; large pair for offset and noise
+xm1b FB VCM S1 VSS sg13_lv_nmos w=160u l=1u ng=16
+xmf1a FA IB VDD VDD sg13_lv_pmos w=110u l=1u ng=11       ; 110u, leaves 30u per branch
+xmf1b FB IB VDD VDD sg13_lv_pmos w=110u l=1u ng=11
+xmc1a DA VCP FA VDD sg13_lv_pmos w=20u l=0.3u ng=2
+xmc1b N1 VCP FB VDD sg13_lv_pmos w=20u l=0.3u ng=2
+xmn1a DA DA VSS VSS sg13_lv_nmos w=12u l=2u ng=6         ; area for offset
+xmn1b N1 DA VSS VSS sg13_lv_nmos w=12u l=2u ng=6
+xmo1 V1X N1 VSS VSS sg13_lv_nmos w=16u l=1u ng=8         ; sinks the signal current
+xml1 V1X IB VDD VDD sg13_lv_pmos w=100u l=1u ng=10       ; 100u, feeds the pole-zero network at rest
+xrz1 V1X Z1 VSS rppd w=2u l=15u b=0                      ; 2k nulling
+xcc1 Z1 N1 cap_cmim w=46u l=46u                          ; 3.2p Miller
+vlp_stage1 V1 V1X dc 0
+ilp_stage1 0 V1X dc 0
+xr1 V1 IIN VSS rppd w=2u l=15.8u b=0                     ; 2.07k, sets the gain
+xc1 V1 IIN cap_cmim w=138.8u l=138.8u                    ; 28.9p, 60 ns
+xcw1 IIN VSS cparasitic c=50f
+
+* INPUT CLAMP
+* The clamp watches IIN, not V1, because a V1 clamp fed back into IIN latched with IIN at ground.
+* VBL and VCLIP are not used: the baseline comes from VCM2 and VCM.
+xmtc SC NB VSS VSS sg13_lv_nmos w=8u l=1u ng=4           ; 40u tail
+xmca CD IIN SC VSS sg13_lv_nmos w=10u l=0.5u ng=1        ; 1:3 pair, trips about 40 mV above VCM
+xmcb CE VCM SC VSS sg13_lv_nmos w=30u l=0.5u ng=3
+xmka CD CD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xmkb CE CE VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xmkc CA CD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xmkd CF CE VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
+xmke CF CF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8
+xmkf CA CF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8        ; holds the gate at VSS at rest
+vlp_clamp G CA dc 0
+ilp_clamp 0 CA dc 0
+xmcl IIN G VSS VSS sg13_lv_nmos w=60u l=0.2u ng=12       ; 12 mA sink, 0.2u leaks less hot
+xrg G GZ VSS rppd w=2u l=3u b=0
+xcg GZ VSS cap_cmim w=60u l=60u                          ; 5.4p, stops a 200 MHz ring
+
+* POLE-ZERO NETWORK
+xrs V1 P VSS rppd w=4u l=30.5u b=0                       ; 2k
+xrpz P X2 VSS rppd w=4u l=123u b=0                       ; 8k, zero at 300 ns with code 8
+xcpz P X2 cap_cmim w=135.4u l=135.4u                     ; 27.5p fixed part
+xct0 P T0 cap_cmim w=28.9u l=28.9u                       ; 1.25p LSB, 3.3 % of the zero
+xct1 P T1 cap_cmim w=40.8u l=40.8u
+xct2 P T2 cap_cmim w=57.7u l=57.7u
+xct3 P T3 cap_cmim w=81.6u l=81.6u
+* Switches sit on the virtual-ground side, so their resistance and charge see no signal.
+xst0 T0 PZ0 X2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+xst1 T1 PZ1 X2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xst2 T2 PZ2 X2 VSS sg13_lv_nmos w=8u l=0.13u ng=1
+xst3 T3 PZ3 X2 VSS sg13_lv_nmos w=16u l=0.13u ng=2
+xcw2 X2 VSS cparasitic c=50f
+
+* STAGE 2 INVERTING AMPLIFIER
+xmt2 S2 IB VDD VDD sg13_lv_pmos w=160u l=1u ng=16        ; 160u tail
+xm2a DB X2 S2 S2 sg13_lv_pmos w=320u l=0.5u ng=32         ; own well, no VDD ripple through the body
+xm2b N2 VCM2 S2 S2 sg13_lv_pmos w=320u l=0.5u ng=32
+xmn2a DB DB VSS VSS sg13_lv_nmos w=24u l=6u ng=12        ; long, low gm for noise and offset
+xmn2b N2 DB VSS VSS sg13_lv_nmos w=24u l=6u ng=12
+xmo2 OUTX N2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10       ; ground-referenced gate keeps VDD ripple off the Miller cap
+xml2 OUTX IB VDD VDD sg13_lv_pmos w=240u l=1u ng=24      ; 240u, slews the output pole
+xrz2 OUTX Z2 VSS rppd w=2u l=9u b=0                       ; 1.2k nulling
+xcc2 Z2 N2 cap_cmim w=36u l=36u                          ; 2p Miller
+vlp_stage2 OS OUTX dc 0
+ilp_stage2 0 OUTX dc 0
+xr2 OS X2 VSS rppd w=4u l=107.6u b=0                     ; 7k, K2 = 0.7
+xc2 OS X2 cap_cmim w=75.6u l=75.6u                       ; 8.6p, 60 ns
+
+* OUTPUT POLE
+xro OS OUT VSS rppd w=2u l=7.6u b=0                      ; 1k
+xco OUT VSS cap_cmim w=115u l=115u                       ; 20p, 20 ns, filters the amplifier noise
+
+.ends shaper

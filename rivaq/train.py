@@ -1,0 +1,172 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+from .linearity import errors_pct_fs
+from .pulses import baseline, peak_height, rising_edges, value_at
+from .waveform import MeasurementError, column, read_table
+
+FULL_SCALE_VOLTS = 0.48
+HIGH_FULL_SCALE = 76.8e-12
+LOW_FULL_SCALE = 3.84e-9
+TRIM_CHARGE = 3.84e-9
+TAIL_DELAY = 2.0e-6
+THRESHOLD_ABOVE_BASELINE = 3e-3
+SPACING = 2.0e-6
+FIRST = 2.0e-6
+MISSED = 100.0
+
+# High-range and low-range pulses interleaved, every big pulse followed by a small
+# one 2 us later, and the 3.84 nC pulse followed by 1.28 pC.
+CHARGES = (
+    12.8e-12, 640e-12, 1.28e-12, 2560e-12, 38.4e-12, 128e-12, 76.8e-12, 1920e-12,
+    6.4e-12, 3200e-12, 25.6e-12, 320e-12, 64e-12, 1280e-12, 3840e-12, 1.28e-12,
+)
+
+
+def in_high_range(charge):
+    return charge <= HIGH_FULL_SCALE * (1 + 1e-9)
+
+
+def bits(code):
+    if not 0 <= code <= 15:
+        raise MeasurementError(f"trim code {code} out of range")
+    return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def channel_deck(title, code, threshold, pulses, stop, record):
+    lines = [ngspice.deck_head(title), "vsupply supply 0 {vdd}", f"vvth vth 0 {threshold:.6f}"]
+    for name, bit in zip(("pz3", "pz2", "pz1", "pz0"), bits(code)):
+        lines.append(f"v{name} {name} 0 {'{vdd}' if bit else '0'}")
+    lines.append("xbench supply vth pz3 pz2 pz1 pz0 det out_hi out_lo trig rivaq_bench")
+    for number, (charge, start) in enumerate(pulses, start=1):
+        lines.append(f"xpulse{number} det 0 sipm_pulse q={charge:.6e} t0={start:.6e}")
+    lines += [
+        ".save v(out_hi) v(out_lo) v(trig)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1n {stop:.6e} 0 5n",
+        f"wrdata {record} v(out_hi) v(out_lo) v(trig)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tail_for_code(folder, code, cache):
+    """OUT_HI minus its baseline 2 us after a 3.84 nC pulse, and the idle baseline."""
+    if code not in cache:
+        name = f"trim_{code:02d}"
+        deck = channel_deck(f"Rivaq trim search, code {code}", code, 0.9, [(TRIM_CHARGE, FIRST)],
+                            FIRST + TAIL_DELAY + 0.2e-6, f"{name}.txt")
+        ngspice.run(deck, folder, name)
+        table = read_table(Path(folder) / f"{name}.txt")
+        time, output = column(table, "time"), column(table, "v(out_hi)")
+        idle = baseline(time, output, FIRST)
+        cache[code] = (value_at(time, output, FIRST + TAIL_DELAY) - idle, idle)
+        print(f"trim code {code:2d}: tail {cache[code][0] * 1e3:+.3f} mV")
+    return cache[code]
+
+
+def choose_code(tail):
+    """Smallest tail at or below baseline, so the comparator re-arms after a big pulse.
+
+    tail(code) must be monotonic; a bisection finds the code where it changes sign.
+    Returns the code and whether a code with a tail at or below baseline exists.
+    """
+    low, high = 0, 15
+    tail_low, tail_high = tail(low), tail(high)
+    rising = tail_high > tail_low
+    if (tail_low <= 0) == (tail_high <= 0):
+        candidates = [low, high]
+        below = [code for code in candidates if tail(code) <= 0]
+        if below:
+            return max(below, key=tail), True
+        return min(candidates, key=tail), False
+    # keep low on the side at or below baseline
+    if not rising:
+        low, high = high, low
+    while abs(high - low) > 1:
+        middle = (low + high) // 2
+        if tail(middle) <= 0:
+            low = middle
+        else:
+            high = middle
+    return low, True
+
+
+def read_train(table, pulses, supply):
+    time = column(table, "time")
+    high, low, trigger = column(table, "v(out_hi)"), column(table, "v(out_lo)"), column(table, "v(trig)")
+    edges = rising_edges(time, trigger, supply / 2)
+    readings = []
+    for charge, start in pulses:
+        output = high if in_high_range(charge) else low
+        count = int(np.count_nonzero((edges >= start) & (edges < start + SPACING)))
+        readings.append((charge, peak_height(time, output, start), count))
+    stray = int(np.count_nonzero(edges < pulses[0][1]))
+    return readings, stray
+
+
+def range_errors(readings):
+    """Error of each pulse from its own range's fitted line, % of full scale, in train order.
+
+    A missed or doubled trigger counts 100.
+    """
+    errors = [0.0] * len(readings)
+    for in_range, full_scale in ((True, HIGH_FULL_SCALE), (False, LOW_FULL_SCALE)):
+        chosen = [index for index, reading in enumerate(readings) if in_high_range(reading[0]) == in_range]
+        charges = [readings[index][0] for index in chosen]
+        heights = [readings[index][1] for index in chosen]
+        for index, error in zip(chosen, errors_pct_fs(charges, heights, full_scale)):
+            errors[index] = MISSED if readings[index][2] != 1 else float(error)
+    return errors
+
+
+def full_scale_error_pct(readings):
+    worst = 0.0
+    for full_scale in (HIGH_FULL_SCALE, LOW_FULL_SCALE):
+        heights = [height for charge, height, _ in readings if abs(charge - full_scale) < 1e-3 * full_scale]
+        if not heights:
+            raise MeasurementError(f"no pulse of {full_scale:.3g} C in the train")
+        worst = max(worst, max(abs(height - FULL_SCALE_VOLTS) / FULL_SCALE_VOLTS * 100 for height in heights))
+    return worst
+
+
+def main(folder):
+    supply = float(ngspice.environment("SIGNOFF_VDD"))
+    cache = {}
+    code, re_arms = choose_code(lambda value: tail_for_code(folder, value, cache)[0])
+    tail, idle = cache[code]
+    print(f"pz_code = {code}")
+    print(f"trim_tail_mv = {tail * 1e3:.4g}")
+    if not re_arms:
+        print("no trim code leaves the tail at or below baseline")
+    threshold = idle + THRESHOLD_ABOVE_BASELINE
+    pulses = [(charge, FIRST + number * SPACING) for number, charge in enumerate(CHARGES)]
+    stop = pulses[-1][1] + SPACING
+    ngspice.run(channel_deck("Rivaq pulse train", code, threshold, pulses, stop, "train.txt"), folder, "train")
+    readings, stray = read_train(read_table(Path(folder) / "train.txt"), pulses, supply)
+    errors = range_errors(readings)
+    for (charge, height, count), error in zip(readings, errors):
+        side = "high" if in_high_range(charge) else "low"
+        print(f"pulse {charge * 1e12:8.2f} pC {side:4s} range: {height * 1e3:8.3f} mV, {count} trigger(s), error {error:.3f} % FS")
+    worst = max(errors)
+    if stray:
+        print(f"{stray} trigger(s) before the first pulse")
+        worst = MISSED
+    print(f"worst_pct_fs = {worst:.4g}")
+    print(f"fs_err_pct = {full_scale_error_pct(readings):.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(ngspice.environment("SIGNOFF_DIR"))
+    except MeasurementError as error:
+        print(f"train failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,87 @@
+import numpy as np
+import pytest
+
+from rivaq import inl, stability, startup
+from rivaq.waveform import MeasurementError
+from test_loopgain import FREQUENCY, probe_readings, three_pole
+from test_pulses import shaped
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="", fmt="%.12e")
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+def write_loop(folder, name, amplifier):
+    (vx1, vy1, _), (_, _, through2) = probe_readings(amplifier, 1e3, 1e12, 1e12)
+    write_table(folder / f"stab_{name}_voltage.txt", {"frequency": FREQUENCY, "vx_re": vx1.real, "vx_im": vx1.imag,
+                                                      "vy_re": vy1.real, "vy_im": vy1.imag})
+    write_table(folder / f"stab_{name}_current.txt", {"frequency": FREQUENCY, "through_re": through2.real,
+                                                      "through_im": through2.imag})
+
+
+@pytest.mark.parametrize("names", [("input", "shaper"), ("shaper", "input")])
+def test_stability_takes_least_margin(tmp_path, capsys, names):
+    write_loop(tmp_path, names[0], three_pole(4.0, 1e6))
+    write_loop(tmp_path, names[1], three_pole(2.0, 1e6))
+    stability.main(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["pm_deg"] == pytest.approx(27.1, abs=0.3)
+    assert found["gm_db"] == pytest.approx(6.02, abs=0.1)
+    assert found[f"gm_{names[1]}_db"] == pytest.approx(12.04, abs=0.1)
+
+
+def test_stability_without_records_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        stability.main(tmp_path)
+
+
+def test_startup_worst_of_both_ramps(tmp_path, capsys):
+    time = np.linspace(0, 130e-6, 13001)
+    for ramp_us, tau in ((1, 1e-6), (100, 2e-6)):
+        current = 10e-6 * (1 - np.exp(-np.clip(time - ramp_us * 1e-6, 0, None) / tau))
+        write_table(tmp_path / f"startup_ramp_{ramp_us}us.txt", {"time": time, "i(vload)": current + 1e-12,
+                                                                   "i(vother)": np.full_like(time, 5e-6)})
+        write_table(tmp_path / f"voltages_ramp_{ramp_us}us.txt", {"time": time, "v(vbl)": 0.25 * current / 10e-6 + 1e-9})
+    startup.main(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_us"] == pytest.approx(2 * np.log(100), rel=0.02)
+    assert found["settle_1us_ramp_us"] == pytest.approx(np.log(100), rel=0.02)
+    assert found["settle_voltages_us"] == pytest.approx(2 * np.log(100), rel=0.02)
+
+
+def test_startup_needs_both_ramps(tmp_path):
+    write_table(tmp_path / "startup_ramp_1us.txt", {"time": np.linspace(0, 1e-5, 11), "v(a)": np.ones(11)})
+    with pytest.raises(MeasurementError):
+        startup.main(tmp_path)
+
+
+def test_inl_reads_deck_and_record(tmp_path, capsys):
+    charges = [1.28, 10, 30, 76.8]
+    starts = [2e-6, 6e-6, 10e-6, 14e-6]
+    deck = "\n".join(f"xpulse{n} det 0 sipm_pulse q={q}p t0={t * 1e6:g}u" for n, (q, t) in enumerate(zip(charges, starts)))
+    (tmp_path / "run.sp").write_text("title\n" + deck + "\n")
+    time = np.arange(0, 16e-6, 2e-9)
+    output = 0.25 + sum(shaped(time, t, 0.48 / 76.8 * q * (1 + (0.01 if q == 30 else 0)), 0) for q, t in zip(charges, starts))
+    inner = 0.7 - 0.8 * (output - 0.25)
+    write_table(tmp_path / "inl.txt", {"time": time, "v(out_hi)": output, "v(xshaper.v1)": inner})
+    inl.main(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert 0.2 < found["high_pct_fs"] < 0.6
+    assert found["swing_max_v"] == pytest.approx(0.8 * 0.48, rel=0.01)
+
+
+def test_startup_dead_bias_counts_whole_record(tmp_path, capsys):
+    time = np.linspace(0, 130e-6, 13001)
+    for ramp_us in (1, 100):
+        write_table(tmp_path / f"startup_ramp_{ramp_us}us.txt", {"time": time, "i(vload)": np.full_like(time, 2e-12)})
+        write_table(tmp_path / f"voltages_ramp_{ramp_us}us.txt", {"time": time, "v(vbl)": np.full_like(time, 0.25)})
+    startup.main(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["settle_us"] == pytest.approx(129, rel=1e-3)
+    assert found["settle_voltages_us"] == pytest.approx(0, abs=1e-9)
