@@ -4,9 +4,9 @@
 .subckt rivaq_bench SUPPLY VTH_SET PZ3_SET PZ2_SET PZ1_SET PZ0_SET DET OUT_HI OUT_LO TRIG
 
 * SUPPLY
-lsupply SUPPLY supply_pad 1n
-rsupply supply_pad vdd 0.2
-cpad_supply supply_pad 0 1p
+* Bond wire with its resistance in series; an undamped pad capacitance rang at 5 GHz.
+rsupply SUPPLY supply_wire 0.2
+lsupply supply_wire vdd 1n
 
 * SIPM
 xsipm in DET 0 sipm

@@ -9,7 +9,7 @@ rleak DET BIAS 1e9
 .ends sipm
 
 * One scintillation pulse of charge q starting at t0: linear rise over 40 ns,
-* then a 300 ns decay, so q = I0 * (300n + 40n/2). Connect between DET and BIAS.
-.subckt sipm_pulse DET BIAS q=1p t0=1u
-bpulse DET BIAS i = {q/320n} * ( time < {t0} ? 0 : ( time < {t0+40n} ? (time-{t0})/40n : exp(-(time-{t0}-40n)/300n) ) )
+* then a decay tau of 300 ns, so q = I0 * (tau + 40n/2). Connect between DET and BIAS.
+.subckt sipm_pulse DET BIAS q=1p t0=1u tau=300n
+bpulse DET BIAS i = {q/(tau+20n)} * ( time < {t0} ? 0 : ( time < {t0+40n} ? (time-{t0})/40n : exp(-(time-{t0}-40n)/tau) ) )
 .ends sipm_pulse

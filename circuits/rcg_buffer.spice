@@ -4,63 +4,64 @@
 xcg OUT gate IN VSS sg13_lv_nmos w=960u l=0.3u ng=48  ; gate at IN + 0.53 V for 12 mA, ss, -40 C
 
 * IDLE SINK
-* Fifty separate units, matched to the high idle sink in range_split; long so they stay saturated at 0.2 V.
-xsink01 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink02 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink03 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink04 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink05 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink06 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink07 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink08 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink09 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink10 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink11 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink12 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink13 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink14 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink15 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink16 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink17 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink18 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink19 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink20 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink21 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink22 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink23 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink24 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink25 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink26 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink27 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink28 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink29 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink30 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink31 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink32 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink33 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink34 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink35 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink36 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink37 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink38 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink39 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink40 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink41 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink42 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink43 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink44 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink45 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink46 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink47 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink48 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink49 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
-xsink50 IN IBN VSS VSS sg13_lv_nmos w=6u l=12u ng=1
+* Fifty separate units, matched to the high idle sink in range_split.
+* W/L of one keeps them saturated at 0.2 V and 85 C; 100 um2 each for matching and 1/f.
+xsink01 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink02 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink03 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink04 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink05 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink06 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink07 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink08 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink09 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink10 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink11 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink12 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink13 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink14 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink15 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink16 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink17 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink18 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink19 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink20 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink21 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink22 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink23 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink24 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink25 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink26 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink27 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink28 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink29 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink30 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink31 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink32 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink33 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink34 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink35 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink36 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink37 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink38 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink39 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink40 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink41 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink42 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink43 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink44 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink45 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink46 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink47 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink48 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink49 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
+xsink50 IN IBN VSS VSS sg13_lv_nmos w=10u l=10u ng=1
 
 * BIAS
 xpref IBA IBA VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1  ; 10 uA reference diode
 xptail tail IBA VDD VDD sg13_lv_pmos w=360u l=0.5u ng=90  ; 0.9 mA, 90 x reference
-xpbn nbias IBA VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
-xnbn nbias nbias VSS VSS sg13_lv_nmos w=2u l=1u ng=1  ; fold sink replica, 1/50
+xpbn nbias IBA VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10  ; 100 uA, so the fold sinks multiply its noise by 5, not 50
+xnbn nbias nbias VSS VSS sg13_lv_nmos w=20u l=1u ng=5  ; fold sink replica, 1/5
 xpbc cbias IBA VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
 xnbc cbias cbias cdeg VSS sg13_lv_nmos w=4u l=0.3u ng=1  ; cascode replica, 1/5
 xrbc cdeg VSS VSS rppd w=0.5u l=42u b=0  ; 22 kohm, fold nodes at 0.22 V
@@ -84,8 +85,10 @@ xpl2 amp mirror VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 
 * COMPENSATION
 * Series resistor adds a zero above the idle input pole (gm of the input device over 101 pF).
-xrz amp comp VSS rppd w=4u l=1.5u b=0  ; 100 ohm, a gain of about one above the zero keeps 12 mA stable
-xcc VSS comp VSS VSS sg13_lv_nmos w=700u l=10u ng=70  ; 80 pF gate cap, inverted since comp sits 0.2 V above a V_GS
+* Cc sets the loop gain at 3 MHz, which is what holds IN against VDD; 40 pF leaves 13 dB of gain
+* margin at 12 mA, ss, -40 C.
+xrz amp comp VSS rppd w=4u l=2.2u b=0  ; 143 ohm, zero at 28 MHz with Cc
+xcc VSS comp VSS VSS sg13_lv_nmos w=350u l=10u ng=35  ; 40 pF gate cap, inverted since comp sits 0.2 V above a V_GS
 
 * LOOP PROBE
 vlp_input gate amp dc 0

@@ -8,10 +8,17 @@ xmnb NB NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1           ; NMOS unit
 xmpc VCP VCP VDD VDD sg13_lv_pmos w=2u l=1u ng=1         ; weak diode, 0.25 V on the fold sources
 xmnc VCP NB VSS VSS sg13_lv_nmos w=2u l=1u ng=1
 
+* REFERENCE FILTERS
+* Each shaper filters its own copy, so its swing cannot kick the shared lines.
+xrfm VCM VCMF VSS rppd w=0.5u l=1923u b=0                ; 1M, 20 us with the cap
+xcfm VCMF VSS cap_cmim w=115u l=115u                     ; 20p
+xrfc VCM2 VCM2F VSS rppd w=0.5u l=1923u b=0              ; 1M
+xcfc VCM2F VSS cap_cmim w=163u l=163u                    ; 40p, its kT/C reaches OUT times 1.7
+
 * STAGE 1 TRANSIMPEDANCE
 xmt1 S1 NB VSS VSS sg13_lv_nmos w=32u l=1u ng=16         ; 160u tail
 xm1a FA IIN S1 VSS sg13_lv_nmos w=160u l=1u ng=16        ; large pair for offset and noise
-xm1b FB VCM S1 VSS sg13_lv_nmos w=160u l=1u ng=16
+xm1b FB VCMF S1 VSS sg13_lv_nmos w=160u l=1u ng=16
 xmf1a FA IB VDD VDD sg13_lv_pmos w=110u l=1u ng=11       ; 110u, leaves 30u per branch
 xmf1b FB IB VDD VDD sg13_lv_pmos w=110u l=1u ng=11
 xmc1a DA VCP FA VDD sg13_lv_pmos w=20u l=0.3u ng=2
@@ -33,7 +40,7 @@ xcw1 IIN VSS cparasitic c=50f
 * VBL and VCLIP are not used: the baseline comes from VCM2 and VCM.
 xmtc SC NB VSS VSS sg13_lv_nmos w=8u l=1u ng=4           ; 40u tail
 xmca CD IIN SC VSS sg13_lv_nmos w=10u l=0.5u ng=1        ; 1:3 pair, trips about 40 mV above VCM
-xmcb CE VCM SC VSS sg13_lv_nmos w=30u l=0.5u ng=3
+xmcb CE VCMF SC VSS sg13_lv_nmos w=30u l=0.5u ng=3
 xmka CD CD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
 xmkb CE CE VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
 xmkc CA CD VDD VDD sg13_lv_pmos w=10u l=0.5u ng=1
@@ -43,17 +50,16 @@ xmkf CA CF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8        ; holds the gate at VSS
 vlp_clamp G CA dc 0
 ilp_clamp 0 CA dc 0
 xmcl IIN G VSS VSS sg13_lv_nmos w=60u l=0.2u ng=12       ; 12 mA sink, 0.2u leaks less hot
-xrg G GZ VSS rppd w=2u l=3u b=0
-xcg GZ VSS cap_cmim w=60u l=60u                          ; 5.4p, stops a 200 MHz ring
+xck IIN G cap_cmim w=26u l=26u                           ; 1p kick, turns the clamp on within a nanosecond
 
 * POLE-ZERO NETWORK
 xrs V1 P VSS rppd w=4u l=30.5u b=0                       ; 2k
 xrpz P X2 VSS rppd w=4u l=123u b=0                       ; 8k, zero at 300 ns with code 8
-xcpz P X2 cap_cmim w=135.4u l=135.4u                     ; 27.5p fixed part
-xct0 P T0 cap_cmim w=28.9u l=28.9u                       ; 1.25p LSB, 3.3 % of the zero
-xct1 P T1 cap_cmim w=40.8u l=40.8u
-xct2 P T2 cap_cmim w=57.7u l=57.7u
-xct3 P T3 cap_cmim w=81.6u l=81.6u
+xcpz P X2 cap_cmim w=133.2u l=133.2u                     ; 26.6p fixed part
+xct0 P T0 cap_cmim w=31.62u l=31.62u                     ; 1.5p LSB, 3.9 % of the zero, so code 15 reaches the fast corners
+xct1 P T1 cap_cmim w=44.72u l=44.72u
+xct2 P T2 cap_cmim w=63.25u l=63.25u
+xct3 P T3 cap_cmim w=89.44u l=89.44u
 * Switches sit on the virtual-ground side, so their resistance and charge see no signal.
 xst0 T0 PZ0 X2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 xst1 T1 PZ1 X2 VSS sg13_lv_nmos w=4u l=0.13u ng=1
@@ -64,7 +70,7 @@ xcw2 X2 VSS cparasitic c=50f
 * STAGE 2 INVERTING AMPLIFIER
 xmt2 S2 IB VDD VDD sg13_lv_pmos w=160u l=1u ng=16        ; 160u tail
 xm2a DB X2 S2 S2 sg13_lv_pmos w=320u l=0.5u ng=32         ; own well, no VDD ripple through the body
-xm2b N2 VCM2 S2 S2 sg13_lv_pmos w=320u l=0.5u ng=32
+xm2b N2 VCM2F S2 S2 sg13_lv_pmos w=320u l=0.5u ng=32
 xmn2a DB DB VSS VSS sg13_lv_nmos w=24u l=6u ng=12        ; long, low gm for noise and offset
 xmn2b N2 DB VSS VSS sg13_lv_nmos w=24u l=6u ng=12
 xmo2 OUTX N2 VSS VSS sg13_lv_nmos w=20u l=1u ng=10       ; ground-referenced gate keeps VDD ripple off the Miller cap

@@ -1,4 +1,4 @@
-import os
+import argparse
 import sys
 from pathlib import Path
 
@@ -6,6 +6,7 @@ import numpy as np
 
 from . import ngspice
 from .linearity import errors_pct_fs
+from .netlist import spice_number
 from .pulses import baseline, peak_height, rising_edges, value_at
 from .waveform import MeasurementError, column, read_table
 
@@ -18,6 +19,7 @@ THRESHOLD_ABOVE_BASELINE = 3e-3
 SPACING = 2.0e-6
 FIRST = 2.0e-6
 MISSED = 100.0
+NOMINAL_DECAY = 300e-9
 
 # High-range and low-range pulses interleaved, every big pulse followed by a small
 # one 2 us later, and the 3.84 nC pulse followed by 1.28 pC.
@@ -37,13 +39,13 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
 
 
-def channel_deck(title, code, threshold, pulses, stop, record):
+def channel_deck(title, code, threshold, pulses, stop, record, decay=NOMINAL_DECAY):
     lines = [ngspice.deck_head(title), "vsupply supply 0 {vdd}", f"vvth vth 0 {threshold:.6f}"]
     for name, bit in zip(("pz3", "pz2", "pz1", "pz0"), bits(code)):
         lines.append(f"v{name} {name} 0 {'{vdd}' if bit else '0'}")
     lines.append("xbench supply vth pz3 pz2 pz1 pz0 det out_hi out_lo trig rivaq_bench")
     for number, (charge, start) in enumerate(pulses, start=1):
-        lines.append(f"xpulse{number} det 0 sipm_pulse q={charge:.6e} t0={start:.6e}")
+        lines.append(f"xpulse{number} det 0 sipm_pulse q={charge:.6e} t0={start:.6e} tau={decay:.6e}")
     lines += [
         ".save v(out_hi) v(out_lo) v(trig)",
         ".control",
@@ -138,7 +140,8 @@ def full_scale_error_pct(readings):
     return worst
 
 
-def main(folder):
+def main(folder, decay=NOMINAL_DECAY):
+    """Calibrate the trim on the nominal 300 ns decay, then run the train with the given decay."""
     supply = float(ngspice.environment("SIGNOFF_VDD"))
     cache = {}
     code, re_arms = choose_code(lambda value: tail_for_code(folder, value, cache)[0])
@@ -150,7 +153,9 @@ def main(folder):
     threshold = idle + THRESHOLD_ABOVE_BASELINE
     pulses = [(charge, FIRST + number * SPACING) for number, charge in enumerate(CHARGES)]
     stop = pulses[-1][1] + SPACING
-    ngspice.run(channel_deck("Rivaq pulse train", code, threshold, pulses, stop, "train.txt"), folder, "train")
+    if decay != NOMINAL_DECAY:
+        print(f"train runs with a {decay * 1e9:.1f} ns decay, trimmed on {NOMINAL_DECAY * 1e9:.0f} ns")
+    ngspice.run(channel_deck("Rivaq pulse train", code, threshold, pulses, stop, "train.txt", decay), folder, "train")
     readings, stray = read_train(read_table(Path(folder) / "train.txt"), pulses, supply)
     errors = range_errors(readings)
     for (charge, height, count), error in zip(readings, errors):
@@ -165,8 +170,11 @@ def main(folder):
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="PZ trim search and 16-pulse train at one corner")
+    parser.add_argument("--decay", default="300n", help="SiPM decay time of the train's pulses (SPICE number)")
+    arguments = parser.parse_args()
     try:
-        main(ngspice.environment("SIGNOFF_DIR"))
+        main(ngspice.environment("SIGNOFF_DIR"), spice_number(arguments.decay))
     except MeasurementError as error:
         print(f"train failed: {error}", file=sys.stderr)
         sys.exit(1)
