@@ -1,13 +1,12 @@
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .linearity import worst_error_pct_fs
 from .netlist import pulses_in_deck
+from .post import run
 from .pulses import peak_height, window
-from .waveform import MeasurementError, column, read_table
+from .waveform import column, read_table
 
 FULL_SCALE = 76.8e-12
 
@@ -43,8 +42,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[-1]))
-    except MeasurementError as error:
-        print(f"inl measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "inl measurement")

@@ -1,10 +1,9 @@
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from .loopgain import margins, tian
+from .post import run
 from .waveform import MeasurementError, column, read_table
 
 
@@ -45,8 +44,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[-1]))
-    except MeasurementError as error:
-        print(f"stability measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "stability measurement")

@@ -1,8 +1,7 @@
-import os
 import re
-import sys
 from pathlib import Path
 
+from .post import run
 from .settle import settle_time
 from .waveform import MeasurementError, column, read_table
 
@@ -45,8 +44,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(os.environ.get("SIGNOFF_DIR", sys.argv[-1]))
-    except MeasurementError as error:
-        print(f"start-up measurement failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "start-up measurement")

@@ -85,3 +85,22 @@ def test_startup_dead_bias_counts_whole_record(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert found["settle_us"] == pytest.approx(129, rel=1e-3)
     assert found["settle_voltages_us"] == pytest.approx(0, abs=1e-9)
+
+
+def test_post_exits_non_zero_on_a_failed_measurement(tmp_path, monkeypatch):
+    from rivaq.post import run
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        run(stability.main, "stability measurement")
+    assert stop.value.code == 1
+
+
+def test_post_without_folder_fails(monkeypatch):
+    from rivaq.post import run
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setattr("sys.argv", ["post"])
+    with pytest.raises(SystemExit) as stop:
+        run(lambda folder: None, "nothing")
+    assert stop.value.code == 1
