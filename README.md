@@ -24,7 +24,41 @@ comparator on the high range gives the trigger, and a beta-multiplier bias with 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole sign-off run (`make test` in a fresh clone, all five corners and 30
+mismatch samples) on the schematic: no layout is extracted yet, and every block is simulated as transistors with
+estimated wire loads. That run took 23 min 52 s on 8 cores (110 CPU-minutes).
+
+| row | limit | worst figure | status |
+|---|---|---|---|
+| Input noise, 100 pF SiPM | <= 16 fC rms | 19.0 fC at ff_hot (13.2 at ss_cold, 15.9 at tt) | missed at ff_cold and ff_hot, pending |
+| Supply ripple 3 mV at 1 MHz | <= 32 fC | 20.7 fC at ss_cold | met |
+| Supply ripple 3 mV at 3 MHz | <= 32 fC | 46.5 fC at ff_cold (35.9 at ss_cold) | missed, pending |
+| High-range INL, 1.28 to 76.8 pC | <= 0.5 % FS | 0.18 % at ss_hot | met |
+| Range ratio at 64 pC, 30 samples | 50 +- 2 % at 3 sigma | 49.36 to 50.80 | met |
+| High-range pedestal, 30 samples | sigma <= 2 mV | 0.94 mV | met |
+| Comparator offset with pedestal, 30 samples | sigma <= 0.6 pC | 0.31 pC | met |
+| Quiescent power, tt 1.2 V 27 C | <= 5 mW | 3.75 mW | met |
+| Full scale, 16-pulse train at tt | <= 5 % | 0.91 % | met |
+| 16-pulse train at 500 kHz, both ranges | <= 2 % FS, one trigger a pulse | 0.54 % at ss_hot | met |
+| Train with the zero half a trim step short (own row) | <= 2 % FS | 0.88 % at ss_hot | met |
+| Phase margin, every loop | >= 45 deg | 45.9 deg at ss_hot (input loop at idle) | met |
+| Gain margin, every loop | >= 10 dB | 11.9 dB at ff_cold | met |
+| Bias start-up after 1 us and 100 us ramps | <= 10 us | 4.6 us at ss_hot | met |
+| Model against transistors, high-range gain | <= 2 % | no model yet | pending |
+| Stretch: input noise | <= 8 fC | 19.0 fC | missed (stretch) |
+| Stretch: low-range INL by the model | <= 1 % FS | no model yet | not measured (stretch) |
+
+The corners are tt (1.2 V, 27 C), ss at 1.08 V with -40 C and 85 C, and ff at 1.32 V with -40 C and 85 C, with the
+kit's slow resistors and capacitors at ss and fast ones at ff. The two missed rows, and what was tried, are in
+`doc/open_rows.md`. The unit array is not drawn yet, the Python model and its bench are not built, and the datasheet
+is not written; `signoff/pending` lists each.
+
+![16-pulse train at typical](doc/train_tt.png)
+
+The train above (same run, tt, schematic; drawn from the run's record by `rivaq/plot_train.py`, which `make train`
+runs again) interleaves both ranges; the 3.84 nC pulse at 30 us is followed 2 us later by
+1.28 pC, which is read and triggers once. The trim search picked code 8 at tt, 4 at ss and 14 at ff.
+
 
 ## Using it
 
@@ -49,4 +83,4 @@ signed off; `SIGNOFF OPEN` means that everything that failed is listed in `signo
 | rivaq/ | the measurements in Python: pulse heights, linearity, the trim search and train, loop gain by Tian's method, start-up settling |
 | tests/ | tests of the measurements; `tests/cases/` holds the inputs we wrote, `tests/faults/` the planted faults |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review, design failures |
+| doc/ | the design review, design failures, the rows not met yet with what was tried, and the train plot |

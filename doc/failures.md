@@ -15,10 +15,22 @@ Each note gives what went wrong, why, and what we changed. They are in the order
   0.55 V to give them room at 1.08 V.
 - **High idle sink ran 10 % high.** With its drain at the shaper input instead of 0.2 V, a sink unit drew 10 % more
   than the IN sink even at L = 12 um. A cascode now holds the sink drains near 0.2 V.
-- **Input loop at 12 mA nearly unstable.** A 310 ohm lead resistor left 2 to 7 dB of gain margin at 12 mA; 100 ohm
+- **Input loop at 12 mA nearly unstable.** A 310 ohm compensation resistor left 2 to 7 dB of gain margin at 12 mA; 100 ohm
   gives at least 15 dB.
 - **Cascode gate tied to a fixed voltage.** It left the cascode 46 mV out of saturation at idle at ss_hot, and the
   resistor's temperature drift moved it further. The gate now follows the array gate through an NMOS follower.
+- **Cascode-bias noise.** The short mirror feeding the sink-cascode replica put its 1/f current across 64 kohm and
+  moved the high idle sink's drain: 12.6 fC of input noise at ss_hot. Long mirror devices and 10 pF on the cascode
+  gate took it out.
+- **Sinks in triode when hot.** Sink units of W/L 0.5 had 0.23 V of V_dsat at a 0.2 V drain, so the idle residue
+  followed the high sink's drain level. Units of 10/10 um keep 12 to 74 mV of margin.
+- **Units out of saturation at 12 mA, ss_hot.** The narrow output cascode needed 0.31 V; a cascode twice as wide and a
+  wider follower leave 30 mV.
+- **Longer input device for supply rejection.** 1600/0.5 um did not help: the supply reaches IN through the device's
+  drain capacitances as much as its output conductance. Reverted; more loop gain at 3 MHz was used instead.
+- **Gain margin at 12 mA.** Halving the compensation capacitor with a larger series resistor left 7.8 dB at ss_cold;
+  143 ohm and a stronger fold-sink reference give 12.9 dB.
+- **Larger regulating pair.** 3200/0.5 um added capacitance at IN and coupled the tail into VREF_IN; reverted.
 
 ## Shaper
 - **First stage dead at ff_cold.** Unequal finger widths in an NMOS mirror gave 217 uA of tail against 160 uA and
@@ -32,8 +44,15 @@ Each note gives what went wrong, why, and what we changed. They are in the order
 - **Compression at full scale.** A 40 pF output capacitor slew-limited the 180 uA output stage (4.5 % low at
   76.8 pC). The output pole is now 1 kohm and 20 pF with 240 uA.
 - **Range ratio read 40, then 58.** The high shaper's swing kicked the shared VCM2 and VCM lines through its input
-  pairs and the low shaper read the kick. The bias taps now carry 10 to 20 pF; local isolation at each shaper is being
-  added.
+  pairs and the low shaper read the kick. Each shaper now filters its own copies through 1 Mohm (20 pF on VCM, 40 pF
+  on VCM2); the ratio is 50.08 at the mean.
+- **IIN ran to 1.17 V on a clipped pulse.** The clamp amplifier's 40 uA drove a 5.4 pF gate network. A 1 pF kick
+  capacitor from IIN to the clamp gate turns it on within a nanosecond.
+- **More second-stage current did not lower the noise.** The pair's noise is mostly 1/f and gate terms, and the bias
+  diode's share grew; reverted.
+- **Trim did not reach the fast corners.** With 1.25 pF steps code 15 left a +1.5 mV tail at ff_cold, so the comparator
+  did not re-arm and the train missed two pulses. Steps of 1.5 pF (3.9 %) on a 26.6 pF fixed part span -31 % to
+  +27 %; ff_cold now uses code 14.
 
 ## Bias and comparator
 - **Core drifted +5000 ppm/K.** An NMOS-pair core ran in moderate inversion. The core is now a weak-inversion PMOS
@@ -45,6 +64,11 @@ Each note gives what went wrong, why, and what we changed. They are in the order
 - **VREF_IN slow to start.** 50 pF behind 100 kohm took 27 us. A switch bypasses the filter for the first 10 us.
 - **Hysteresis 3.1 mV.** A narrow mirror device and a large source resistor; equal 0.8 um fingers and 1 kohm give
   1.7 to 2.2 mV.
+
+## Channel
+- **Supply ripple through the array gate.** The array gate follows the supply, so its capacitance to ground draws
+  ripple current through the diode-side units, which the high units mirror into the shaper: about 21 fC per pF at
+  3 MHz. Still open; see doc/open_rows.md.
 
 ## Benches and measurements
 - **Noise bench gave no data.** A `.save` of one node left `.noise` nothing to work with. The deck saves everything.
