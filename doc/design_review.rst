@@ -69,7 +69,7 @@ column come from the whole sign-off run named in the README, on the schematic (n
      - medium
      - One thread a run; decks save only the nodes they read; the mismatch bench is one 15 us transient.
      - CI wall time, recorded in the README
-     - 23 min 52 s on 8 cores, 110 CPU-minutes
+     - 23 min 33 s on 8 cores, 105 CPU-minutes
    * - S1
      - The sigma rows took absolute values, which read a true sigma about 40 % low
      - high

@@ -26,7 +26,7 @@ comparator on the high range gives the trigger, and a beta-multiplier bias with 
 
 Every figure below comes from one whole sign-off run (`make test` in a fresh clone, all five corners and 30
 mismatch samples) on the schematic: no layout is extracted yet, and every block is simulated as transistors with
-estimated wire loads. That run took 23 min 52 s on 8 cores (110 CPU-minutes).
+estimated wire loads. The last such run took 23 min 33 s on 8 cores (105 CPU-minutes).
 
 | row | limit | worst figure | status |
 |---|---|---|---|
