@@ -70,6 +70,12 @@ xrbc cdeg VSS VSS rppd w=0.5u l=42u b=0  ; 22 kohm, fold nodes at 0.22 V
 xpin1 fold1 VREF_IN tail tail sg13_lv_pmos w=1920u l=0.3u ng=96  ; weak inversion for e_n, own well on the tail
 xpin2 fold2 IN tail tail sg13_lv_pmos w=1920u l=0.3u ng=96
 
+* RIPPLE CANCELLATION
+* The array gate follows VDD, so its capacitance to ground (mostly the input device's drain) draws
+* ripple current through the diode units, which mirror it into the shaper. The same charge put into
+* IN from VDD is then carried by the input device instead, and the array current stays put.
+xcripple IN VDD cap_cmim w=36.5u l=36.5u  ; 2 pF, about the array gate's capacitance to ground
+
 * REFERENCE DECOUPLING
 * The pair's gate capacitance ties VREF_IN to the tail, which follows IN: without a stiff
 * local cap the reference rides the ripple and the noise of its 100 kohm filter.
@@ -85,10 +91,10 @@ xpl2 amp mirror VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 
 * COMPENSATION
 * Series resistor adds a zero above the idle input pole (gm of the input device over 101 pF).
-* Cc sets the loop gain at 3 MHz, which is what holds IN against VDD; 40 pF leaves 13 dB of gain
-* margin at 12 mA, ss, -40 C.
-xrz amp comp VSS rppd w=4u l=2.2u b=0  ; 143 ohm, zero at 28 MHz with Cc
-xcc VSS comp VSS VSS sg13_lv_nmos w=350u l=10u ng=35  ; 40 pF gate cap, inverted since comp sits 0.2 V above a V_GS
+* Cc trades loop gain at 3 MHz against phase margin at idle; with the ripple cancelled at IN,
+* 60 pF keeps 55 deg at ss_hot and 14 dB of gain margin at 12 mA.
+xrz amp comp VSS rppd w=4u l=2.2u b=0  ; 143 ohm, zero at 19 MHz with Cc
+xcc VSS comp VSS VSS sg13_lv_nmos w=525u l=10u ng=35  ; 60 pF gate cap, inverted since comp sits 0.2 V above a V_GS
 
 * LOOP PROBE
 vlp_input gate amp dc 0

@@ -66,9 +66,11 @@ Each note gives what went wrong, why, and what we changed. They are in the order
   1.7 to 2.2 mV.
 
 ## Channel
-- **Supply ripple through the array gate.** The array gate follows the supply, so its capacitance to ground draws
-  ripple current through the diode-side units, which the high units mirror into the shaper: about 21 fC per pF at
-  3 MHz. Still open; see doc/open_rows.md.
+- **Supply ripple through the array gate.** The array gate follows the supply, so its capacitance to ground (mostly
+  the input device's drain) draws ripple current through the diode-side units, which the high units mirror into the
+  shaper: about 21 fC per pF at 3 MHz, and 36 to 46 fC in all against the 32 fC row. A 2 pF cap_cmim from VDD to IN
+  puts the same charge into IN, so the input device carries it and the array current stays put. With the ripple
+  cancelled there, the input loop's compensation went from 40 to 60 pF for phase margin.
 
 ## Benches and measurements
 - **Noise bench gave no data.** A `.save` of one node left `.noise` nothing to work with. The deck saves everything.
