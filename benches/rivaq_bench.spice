@@ -4,9 +4,12 @@
 .subckt rivaq_bench SUPPLY VTH_SET PZ3_SET PZ2_SET PZ1_SET PZ0_SET DET OUT_HI OUT_LO TRIG
 
 * SUPPLY
-* Bond wire with its resistance in series; an undamped pad capacitance rang at 5 GHz.
+* Bond wire with its resistance in series, and a parallel resistor for its losses at high
+* frequency: undamped, the wire and the chip's supply capacitance rang hard enough to stop
+* the transient ('timestep too small').
 rsupply SUPPLY supply_wire 0.2
 lsupply supply_wire vdd 1n
+rsupply_loss supply_wire vdd 5
 
 * SIPM
 xsipm in DET 0 sipm

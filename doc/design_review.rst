@@ -25,7 +25,7 @@ column come from the whole sign-off run named in the README, on the schematic (n
    * - R2
      - Supply ripple: -30 dB from VDD to IN leaves 67 to 73 fC at 3 MHz
      - high
-     - Regulating pair in its own well, 50 pF on VREF_IN at the pair, output cascodes whose gate follows the array gate, VCM moved to 0.55 V for their headroom, each shaper filtering its own references, stage-2 output referred to ground.
+     - Regulating pair in its own well, 50 pF on VREF_IN at the pair, output cascodes whose gate follows the array gate, VCM moved to 0.55 V for their headroom, each shaper filtering its own references, stage-2 output referred to ground, and 2 pF from VDD to IN that cancels the ripple charge of the array gate's capacitance to ground.
      - ripple at every corner (q_1mhz_fc, q_3mhz_fc, vin_1mhz_uv, vin_3mhz_uv)
      - 1 MHz: 17.3 to 20.7 fC, met; 3 MHz: 35.9 to 46.5 fC, missed (pending); V(IN) 23 to 38 uV at 3 MHz
    * - R3
@@ -79,7 +79,7 @@ column come from the whole sign-off run named in the README, on the schematic (n
    * - S2
      - The channel's rows are never re-run with the extracted array; 1 pF from the array gate to ground could add 21 fC of ripple
      - high
-     - Not built yet: the rule (every row at every corner with the extracted array in place of the schematic) stands in the unit_array item of signoff/pending. The sensitivity was measured: 1 pF added from the array gate to ground raises the 3 MHz ripple from 39.9 to 61.2 fC at ff_cold.
+     - Not built yet: the rule (every row at every corner with the extracted array in place of the schematic) stands in the unit_array item of signoff/pending. The case holds: before the cancelling capacitor at IN, 1 pF added from the array gate to ground raised the 3 MHz ripple from 39.9 to 61.2 fC at ff_cold, and that capacitor only cancels what the schematic carries.
      - the channel configuration with the array's layout (not built)
      - open
    * - S3

@@ -1,6 +1,9 @@
 # Design failures
 
-Each note gives what went wrong, why, and what we changed. They are in the order we met them.
+Each note gives what went wrong, why, and what we changed. They are in the order we met them. Every figure in
+them comes from a schematic simulation made while designing, either of the block alone on its own test deck or of
+the whole channel on the project's benches (noise, ripple, stab, train); none comes from an extracted layout or the
+model.
 
 ## Input buffer and range split
 - **VREF_IN rode the supply.** In the channel, VDD to V(IN) was -8 dB at 1 MHz. The regulating pair had its bulk on
@@ -80,5 +83,8 @@ Each note gives what went wrong, why, and what we changed. They are in the order
   run. Only errors and aborted analyses fail a run now.
 - **Train stopped at 32 us.** The bench's bond wire and pad capacitance formed an undamped 5 GHz tank on the supply
   ('timestep too small'). The wire's resistance is now in series with its inductance and the pad capacitance is gone.
+- **Detuned train stopped at 22 us at ff_hot.** The bond wire and the chip's supply capacitance still rang with too
+  little damping ('timestep too small' at the wire node). A 5 ohm resistor across the wire's inductance stands for its
+  high-frequency losses; at 1 and 3 MHz it changes nothing.
 - **A dead bias looked settled.** A core that never starts reads flat at leakage level. The start-up measurement now
   counts a current that ends below 1 uA as not started for the whole record.
