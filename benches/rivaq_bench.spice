@@ -10,6 +10,7 @@
 rsupply SUPPLY supply_wire 0.2
 lsupply supply_wire vdd 1n
 rsupply_loss supply_wire vdd 5
+cpad_supply vdd 0 1p ; the supply pad, as the 1 pF pad at IN
 
 * SIPM
 xsipm in DET 0 sipm

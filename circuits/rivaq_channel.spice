@@ -14,6 +14,12 @@ xshaper_low low OUT_LO vbl vclip vcm2 vcm PZ3 PZ2 PZ1 PZ0 ibsh_lo VDD VSS shaper
 * TRIGGER
 xcomparator OUT_HI VTH ibc TRIG VDD VSS hyst_comparator
 
+* SUPPLY DECOUPLING
+* The supply arrives through about 1 nH of bond wire. The comparator's edge and the
+* clamp's kick draw charge in a few ns; 20 pF on chip supplies it locally, so VDD
+* does not ring on the wire (LC resonance near 1.1 GHz, far above the 3 MHz ripple).
+xcdec VDD VSS cap_cmim w=115u l=115u ; 20 pF, about 1.5 fF/um2
+
 * ESTIMATED WIRE LOADS
 * Array to shaper runs of about 300 um, reference and bias lines of about 500 um
 * at roughly 0.1 fF/um.

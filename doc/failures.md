@@ -88,3 +88,8 @@ model.
   high-frequency losses; at 1 and 3 MHz it changes nothing.
 - **A dead bias looked settled.** A core that never starts reads flat at leakage level. The start-up measurement now
   counts a current that ends below 1 uA as not started for the whole record.
+- **Trains still stopped, at other corners.** With the wire damped, the whole sign-off stopped the train at ss_cold
+  and the detuned train at tt, both at the comparator's trip on the 1.28 pC pulse ('timestep too small' at the wire
+  node): the comparator's edge current had no charge to draw from on chip but through the wire. The channel now has
+  20 pF of cap_cmim decoupling from VDD to VSS, and the bench has the supply pad's 1 pF; with the 5 ohm loss the wire
+  and 21 pF resonate near 1.1 GHz with a Q under 1. Both runs, and the detuned train at ff_hot, finish.
