@@ -40,7 +40,10 @@ def bits(code):
 
 
 def channel_deck(title, code, threshold, pulses, stop, record, decay=NOMINAL_DECAY):
-    lines = [ngspice.deck_head(title), "vsupply supply 0 {vdd}", f"vvth vth 0 {threshold:.6f}"]
+    # Trapezoidal integration here: with gear, a comparator edge near the bond wire's 1 nH
+    # cut the step to 1e-20 s, where the wire's L/h swamps the matrix ('timestep too small').
+    lines = [ngspice.deck_head(title), ".option method=trap",
+             "vsupply supply 0 {vdd}", f"vvth vth 0 {threshold:.6f}"]
     for name, bit in zip(("pz3", "pz2", "pz1", "pz0"), bits(code)):
         lines.append(f"v{name} {name} 0 {'{vdd}' if bit else '0'}")
     lines.append("xbench supply vth pz3 pz2 pz1 pz0 det out_hi out_lo trig rivaq_bench")

@@ -93,3 +93,8 @@ model.
   node): the comparator's edge current had no charge to draw from on chip but through the wire. The channel now has
   20 pF of cap_cmim decoupling from VDD to VSS, and the bench has the supply pad's 1 pF; with the 5 ohm loss the wire
   and 21 pF resonate near 1.1 GHz with a Q under 1. Both runs, and the detuned train at ff_hot, finish.
+- **The train stopped at ff_cold after that.** The whole sign-off then stopped the train at 9.56 us at ff_cold, on
+  the comparator's falling edge. With gear integration every step from 4 ns down failed, to 6e-21 s, where the bond
+  wire's L/h (1e11 ohm) against the decoupling's C/h swamps double precision. Any small change to the bench moved the
+  stop to another corner or time. The train's decks now integrate with the trapezoidal rule; all ten train runs
+  (both train benches at the five corners) finish.
