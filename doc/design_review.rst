@@ -21,31 +21,31 @@ column come from the whole sign-off run named in the README, on the schematic (n
      - high
      - OUT rises from VBL through two inverting stages. Stage 1 is a 2.07 kohm transimpedance; the pole-zero is the input network of stage 2, which carries the gain (0.7 at DC, C_pz/C2 at high frequency). The inl bench prints the largest swing of any shaper node at 76.8 pC.
      - inl at every corner (swing_max_v, high_pct_fs)
-     - largest internal swing 0.444 V (V1, ss_cold); INL at most 0.18 % FS
+     - largest internal swing 0.456 V (the second stage's gate node N2, ss_cold); INL at most 0.23 % FS (ss_hot)
    * - R2
      - Supply ripple: -30 dB from VDD to IN leaves 67 to 73 fC at 3 MHz
      - high
      - Regulating pair in its own well, 50 pF on VREF_IN at the pair, output cascodes whose gate follows the array gate, VCM moved to 0.55 V for their headroom, each shaper filtering its own references, stage-2 output referred to ground, and 2 pF from VDD to IN that cancels the ripple charge of the array gate's capacitance to ground.
      - ripple at every corner (q_1mhz_fc, q_3mhz_fc, vin_1mhz_uv, vin_3mhz_uv)
-     - 1 MHz: 17.3 to 20.7 fC, met; 3 MHz: 35.9 to 46.5 fC, missed (pending); V(IN) 23 to 38 uV at 3 MHz
+     - 1 MHz: 3.6 to 8.8 fC; 3 MHz: 6.8 to 15.0 fC; both met; V(IN) 23 to 45 uV at 3 MHz
    * - R3
      - Range ratio: 90 um^2 units in weak inversion give 2.3 to 2.9 % at 3 sigma
      - high
      - Units of W/L 151 and 255 um^2 (196/1.3 um in 8 fingers), each a separate instance so each draws its own mismatch; cascodes of equal density on both outputs.
      - mismatch, 30 samples (range_ratio); the array bench waits for the drawn array
-     - 49.36 to 50.80 at 3 sigma, met
+     - 49.41 to 50.87 at 3 sigma, met
    * - R4
      - Pile-up at corners: the kit's R and C corners move the zero to 243 or 363 ns; a 1.28 pC pulse 2 us after 3.84 nC is missed or the comparator never re-arms
      - high
      - PZ3..PZ0 in the first cut: 16 codes of 3.9 % from -31 % to +27 %. The train searches the code at each corner. Rising trip at VTH, hysteresis below it, VTH at baseline + 3 mV.
      - train at every corner
-     - codes 4 (ss), 8 (tt), 14 (ff); worst 0.54 % FS; every pulse triggered once
+     - codes 4 (ss), 8 (tt), 14 (ff); worst 0.59 % FS (ss_hot); every pulse triggered once
    * - R5
      - Pedestal: a 1 % idle residue alone gives 2.1 mV, and VBL made as I*R lands 1:1 on OUT_HI
      - high
      - IN sink and high idle sink as identical 50-unit groups on one gate line, the high sink cascoded to the IN level; VBL, VCM2 and VCM from one 8 um wide string (0.17 % sigma).
      - mismatch, 30 samples (pedestal, comparator_offset)
-     - pedestal sigma 0.94 mV; comparator offset sigma 0.31 pC; both met
+     - pedestal sigma 1.02 mV; comparator offset sigma 0.27 pC; both met
    * - R6
      - Clipping: a clip above 240 uA saturates the high shaper on every low-range pulse, and its recovery before the next pulse was not budgeted
      - high
@@ -63,19 +63,19 @@ column come from the whole sign-off run named in the README, on the schematic (n
      - medium
      - Amplifier at 0.9 mA; I_Q from a weak-inversion beta multiplier on rsil, whose tempco nearly cancels U_T's (133 to 138 uA over the corners).
      - noise at every corner; power
-     - 13.2 to 19.0 fC, missed at ff_cold and ff_hot (pending); 3.75 mW
+     - 13.1 to 18.7 fC, missed at ff_cold (16.6) and ff_hot (18.7), pending; 3.75 mW
    * - R9
      - CPU: about 230 devices; 30 mismatch samples and the trains make the whole sign-off 45 to 70 minutes on 2 cores
      - medium
      - One thread a run; decks save only the nodes they read; the mismatch bench is one 15 us transient.
      - CI wall time, recorded in the README
-     - 23 min 33 s on 8 cores, 105 CPU-minutes
+     - 8 min 44 s of wall time on 8 cores
    * - S1
      - The sigma rows took absolute values, which read a true sigma about 40 % low
      - high
      - pedestal_mv and offset_pc are printed as signed deviations from the nominal 0.250 V baseline; only figures judged by a plain maximum are magnitudes.
      - mismatch, 30 samples
-     - fixed: the 30 samples span -1.08 to +2.66 mV and -0.81 to +0.49 pC
+     - fixed: the 30 samples span -0.86 to +2.84 mV and -0.75 to +0.32 pC
    * - S2
      - The channel's rows are never re-run with the extracted array; 1 pF from the array gate to ground could add 21 fC of ripple
      - high
@@ -87,4 +87,4 @@ column come from the whole sign-off run named in the README, on the schematic (n
      - high
      - The calibration takes the smallest tail at or below baseline 2 us after 3.84 nC. A row of our own runs the train with the SiPM decay 2 % (half a trim step) longer than the one the trim was calibrated on.
      - train_detuned at every corner
-     - worst 0.88 % FS, every pulse triggered once, met
+     - worst 0.92 % FS (ss_hot), every pulse triggered once, met

@@ -26,38 +26,38 @@ comparator on the high range gives the trigger, and a beta-multiplier bias with 
 
 Every figure below comes from one whole sign-off run (`make test` in a fresh clone, all five corners and 30
 mismatch samples) on the schematic: no layout is extracted yet, and every block is simulated as transistors with
-estimated wire loads. The last such run took 23 min 33 s on 8 cores (105 CPU-minutes).
+estimated wire loads. That run took 8 min 44 s of wall time on a machine with 8 cores.
 
 | row | limit | worst figure | status |
 |---|---|---|---|
-| Input noise, 100 pF SiPM | <= 16 fC rms | 19.0 fC at ff_hot (13.2 at ss_cold, 15.9 at tt) | missed at ff_cold and ff_hot, pending |
-| Supply ripple 3 mV at 1 MHz | <= 32 fC | 20.7 fC at ss_cold | met |
-| Supply ripple 3 mV at 3 MHz | <= 32 fC | 46.5 fC at ff_cold (35.9 at ss_cold) | missed, pending |
-| High-range INL, 1.28 to 76.8 pC | <= 0.5 % FS | 0.18 % at ss_hot | met |
-| Range ratio at 64 pC, 30 samples | 50 +- 2 % at 3 sigma | 49.36 to 50.80 | met |
-| High-range pedestal, 30 samples | sigma <= 2 mV | 0.94 mV | met |
-| Comparator offset with pedestal, 30 samples | sigma <= 0.6 pC | 0.31 pC | met |
+| Input noise, 100 pF SiPM | <= 16 fC rms | 18.7 fC at ff_hot, 16.6 at ff_cold (13.1 at ss_cold, 15.8 at tt) | missed at ff_cold and ff_hot, pending |
+| Supply ripple 3 mV at 1 MHz | <= 32 fC | 8.8 fC at ff_cold | met |
+| Supply ripple 3 mV at 3 MHz | <= 32 fC | 15.0 fC at ss_hot | met |
+| High-range INL, 1.28 to 76.8 pC | <= 0.5 % FS | 0.23 % at ss_hot | met |
+| Range ratio at 64 pC, 30 samples | 50 +- 2 % at 3 sigma | 49.41 to 50.87 | met |
+| High-range pedestal, 30 samples | sigma <= 2 mV | 1.02 mV | met |
+| Comparator offset with pedestal, 30 samples | sigma <= 0.6 pC | 0.27 pC | met |
 | Quiescent power, tt 1.2 V 27 C | <= 5 mW | 3.75 mW | met |
-| Full scale, 16-pulse train at tt | <= 5 % | 0.91 % | met |
-| 16-pulse train at 500 kHz, both ranges | <= 2 % FS, one trigger a pulse | 0.54 % at ss_hot | met |
-| Train with the zero half a trim step short (own row) | <= 2 % FS | 0.88 % at ss_hot | met |
-| Phase margin, every loop | >= 45 deg | 45.9 deg at ss_hot (input loop at idle) | met |
+| Full scale, 16-pulse train at tt | <= 5 % | 1.71 % | met |
+| 16-pulse train at 500 kHz, both ranges | <= 2 % FS, one trigger a pulse | 0.59 % at ss_hot; 16 of 16 pulses triggered once at every corner | met |
+| Train with the zero half a trim step short (own row) | <= 2 % FS | 0.92 % at ss_hot; 16 of 16 triggered once | met |
+| Phase margin, every loop | >= 45 deg | 55.9 deg at ss_hot | met |
 | Gain margin, every loop | >= 10 dB | 11.9 dB at ff_cold | met |
 | Bias start-up after 1 us and 100 us ramps | <= 10 us | 4.6 us at ss_hot | met |
 | Model against transistors, high-range gain | <= 2 % | no model yet | pending |
-| Stretch: input noise | <= 8 fC | 19.0 fC | missed (stretch) |
+| Stretch: input noise | <= 8 fC | 18.7 fC | missed (stretch) |
 | Stretch: low-range INL by the model | <= 1 % FS | no model yet | not measured (stretch) |
 
 The corners are tt (1.2 V, 27 C), ss at 1.08 V with -40 C and 85 C, and ff at 1.32 V with -40 C and 85 C, with the
-kit's slow resistors and capacitors at ss and fast ones at ff. The two missed rows, and what was tried, are in
-`doc/open_rows.md`. The unit array is not drawn yet, the Python model and its bench are not built, and the datasheet
-is not written; `signoff/pending` lists each.
+kit's slow resistors and capacitors at ss and fast ones at ff. The missed noise row, and what was tried for it and for
+the ripple row, are in `doc/open_rows.md`. The unit array is not drawn yet, so no row has been run with an extracted
+array; the Python model and its bench are not built, and the datasheet is not written; `signoff/pending` lists each.
 
 ![16-pulse train at typical](doc/train_tt.png)
 
 The train above (same run, tt, schematic; drawn from the run's record by `rivaq/plot_train.py`, which `make train`
 runs again) interleaves both ranges; the 3.84 nC pulse at 30 us is followed 2 us later by
-1.28 pC, which is read and triggers once. The trim search picked code 8 at tt, 4 at ss and 14 at ff.
+1.28 pC, which is read and triggers once. The trim search picked code 8 at tt, 4 at both ss corners and 14 at both ff corners.
 
 
 ## Using it

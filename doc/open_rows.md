@@ -2,7 +2,8 @@
 
 One binding row, the input noise, is still missed on the schematic and stays in `signoff/pending` with its figure.
 The supply ripple at 3 MHz took four attempts and is met now. Every attempt below was simulated on the schematic of
-the whole channel with the project's own benches.
+the whole channel with the project's own benches. The last whole sign-off (the run named in the README, schematic)
+gives 13.1 to 18.7 fC of noise, 16.6 at ff_cold and 18.7 at ff_hot, and 6.8 to 15.0 fC of ripple at 3 MHz.
 
 ## Input noise (16 fC rms at every corner): open
 
@@ -25,7 +26,7 @@ gain, and review a lower I_Q with it.
 | 1 | first integration of the blocks | 1128 fC at tt (ripple bench) | VREF_IN followed the supply through the regulating pair's gate-bulk capacitance, and the array had no output cascodes |
 | 2 | pair in its own well, 50 pF on VREF_IN, output cascodes with a gate that follows the array gate, VCM 0.55 V, shaper output stage referred to ground | 31.9 to 39.2 fC (whole sign-off) | the array still coupled the supply into OUT_HI (33 uA/V at 3 MHz) |
 | 3 | cascodes in wells tied to their sources, more loop gain at 3 MHz in the input buffer | 35.9 to 46.5 fC (whole sign-off) | with separate supplies, the range split's supply alone gives 39.9 fC at ff_cold; 1 pF added from the array gate to ground raises it to 61.2 fC |
-| 4 | 2 pF cap_cmim from VDD to IN, so the input device, not the array, carries the ripple charge of the array gate's capacitance to ground; input-loop compensation 60 pF | 4.8 to 15 fC at 3 MHz (ripple bench) | met |
+| 4 | 2 pF cap_cmim from VDD to IN, so the input device, not the array, carries the ripple charge of the array gate's capacitance to ground; input-loop compensation 60 pF | 6.8 to 15.0 fC at 3 MHz (whole sign-off) | met |
 
 The array gate follows the supply, so every bit of capacitance from it to ground (the input device's drain junction,
 wiring) draws ripple current through the diode-side units, and the high units mirror it 1:1 into the shaper: about
