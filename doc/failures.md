@@ -292,6 +292,21 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
 - **Source stepping alone failed on the trim fixture.** With `gminsteps=0` in every bench, source stepping failed on
   the high shaper's trim fixture at ss_cold, code 15, which dynamic gmin stepping solves; with spice3 gmin stepping
   first, the same point then completed by source stepping. Which method converges depends on the start.
+- **Source stepping again, and not kept.** In the whole run at 4e614b8 the stab sweep took 421 to 636 s a corner,
+  most of the channel's CPU: its 62 operating points a corner each took 1300 to 1500 Newton iterations under
+  dynamic gmin stepping (1464 and 1321 at tt, idle and 0.24 mA; 90 % of the time in the device loads). Source
+  stepping alone (`gminsteps=0`) took 134 and 422 there and found the same points: with it and 100 iterations a
+  step, the stab sweep at the five corners gave responses equal to 1e-13 and took 92 s (ff_hot) to 310 s (ss_cold)
+  a corner, 142 s at tt against 369 s with gmin stepping, each run alone; with 50 iterations a step it failed at
+  ss_cold at the 41st point. But at the crossings it failed at idle at ss_highv_cold and ss_fastrc_cold, and so did
+  spice3 gmin stepping (10 steps) with source stepping after it at ss_fastrc_cold. With `gminsteps=0` in every
+  bench, the channel's decks converged at four corners, but at ss_cold the trim fixture (code 15), the train's
+  channel and the low shaper's model fixture failed; in the mismatch bench it cut a sample at tt from 40 to 25 s
+  (30 of 30 converged) but failed 2 of 30 samples at ss_cold. Starting the pedestal trials' operating points by
+  direct Newton from the transient's end (without `noopiter`) took longer (1400 iterations for the trial at code
+  11). The gmin steps themselves converge slowly: the shaper fixture alone takes 1001 iterations with 50 a step and
+  2147 with 200, and gmin factors from 1.5 to 100 changed the count by at most 15 %. Every bench stays on dynamic
+  gmin stepping.
 
 ## Pedestal trim
 - **Narrow bit devices carried too little.** The first PED bits were one, two and four cells of the sink unit's
