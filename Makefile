@@ -13,7 +13,7 @@ MISMATCH_CORNERS := ss_cold ff_hot
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: setup test train linearity spectrum layout extracted layout-plot crossings mismatch-corners trim-fixture plots
+.PHONY: setup test train linearity spectrum layout extracted layout-plot crossings mismatch-corners stab-compare trim-fixture plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
@@ -90,6 +90,15 @@ mismatch-corners: setup extracted
 	  xargs -P 2 -L 1 sh -c 'signoff sim signoff/rivaq.toml mismatch --corner $$0 --samples 30 --out build/mismatch/mismatch-$$0 > build/mismatch/mismatch-$$0.log 2>&1; true'
 	$(PYTHON) -m rivaq.crossings build/mismatch mismatch "$(MISMATCH_CORNERS)" > build/mismatch/table.md
 	cat build/mismatch/table.md
+
+# Both stability sweeps at every corner: on the block fixtures (the sign-off's stab bench) and on the
+# whole channel (stab_channel), with the table of their margins point by point.
+stab-compare: setup extracted
+	mkdir -p build/stab-compare
+	for corner in $(CORNERS); do for bench in stab stab_channel; do echo $$bench $$corner; done; done | \
+	  xargs -P $(JOBS) -L 1 sh -c 'signoff sim signoff/rivaq.toml $$0 --corner $$1 --out build/stab-compare/$$0-$$1 > build/stab-compare/$$0-$$1.log 2>&1; true'
+	$(PYTHON) -m rivaq.stab_fixtures --compare build/stab-compare $(CORNERS) > build/stab-compare/table.md
+	cat build/stab-compare/table.md
 
 trim-fixture: extracted
 	@for corner in $(CORNERS); do \

@@ -209,9 +209,11 @@ trim's 7/8 of a unit more adds 0.65 fC in quadrature to the noise (15.836 agains
 noise bench's deck at PED 15), and at code 0 the MSB unit's share goes (15.814 fC). It draws no supply current: the
 trim current only moves stage 1's output current, by at most 2.4 uA.
 
-The trial operating points use source stepping alone, as the stab bench does (0.4 to 0.9 s each in a trial at tt against 5 to
-11 s with gmin stepping first, the same idle within 1 uV), so the trim adds at most about 2 s to a sample's 40 s; the 30
-samples took 996 s of CPU time on two cores (33 s a sample).
+When the trim was added, its trial operating points used source stepping alone (0.4 to 0.9 s each at tt against 5 to
+11 s with gmin stepping first, the same idle within 1 uV), and the 30 samples took 996 s of CPU time on two cores (33 s a
+sample). Source stepping then failed at points of the stab sweep after small changes to the circuit, and the trials went
+back to gmin stepping first, as every bench: a sample now takes about 40 s alone at tt (`doc/failures.md`, "Sign-off
+time").
 
 ### The model of errors and noise
 
