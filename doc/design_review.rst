@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the plan, and who
 worked concrete cases through it by hand. A second reading of the plan later added three cases (S1 to S3). Each
 finding below has the fix we carried into the design and the run that shows it closed. A review of the first cut
-later added D1 to D5. The figures in the last column come from the whole sign-off run at commit a04402e, with the
-unit array extracted and every other block as its schematic, unless a figure names another run; the README gives the
-latest whole runs.
+later added D1 to D5. The figures in the last column come from the whole sign-off run at commit e377a53, at the five
+corners with the unit array extracted and every other block as its schematic, unless a figure names another run; the
+README gives the latest whole runs.
 
 .. list-table::
    :header-rows: 1
@@ -23,31 +23,31 @@ latest whole runs.
      - high
      - OUT rises from its baseline (set by VCM2 and VCM) through two inverting stages. Stage 1 is a 2.07 kohm transimpedance; the pole-zero is the input network of stage 2, which carries the gain (0.7 at DC, C_pz/C2 at high frequency). The inl bench prints the largest swing of any shaper node at 76.8 pC.
      - inl at every corner (swing_max_v, high_pct_fs)
-     - largest internal swing 0.376 V (stage 1's N1, ss_hot); INL at most 0.238 % FS (ss_hot)
+     - largest internal swing 0.376 V (ss_hot); INL at most 0.240 % FS (ss_hot)
    * - R2
      - Supply ripple: -30 dB from VDD to IN leaves 67 to 73 fC at 3 MHz
      - high
      - Regulating pair in its own well, 50 pF on VREF_IN at the pair, output cascodes whose gate follows the array gate, VCM moved to 0.55 V for their headroom, each shaper filtering its own references, stage-2 output referred to ground, and 2 pF from VDD to IN that cancels the ripple charge of the array gate's capacitance to ground.
      - ripple at every corner (q_1mhz_fc, q_3mhz_fc, vin_1mhz_uv, vin_3mhz_uv)
-     - 1 MHz: 3.8 to 9.3 fC; 3 MHz: 5.1 to 16.1 fC; both met with the extracted array
+     - 1 MHz: 3.90 to 9.52 fC; 3 MHz: 5.43 to 16.08 fC; both met with the extracted array
    * - R3
      - Range ratio: 90 um^2 units in weak inversion give 2.3 to 2.9 % at 3 sigma
      - high
      - Units of W/L 151 and 255 um^2 (196/1.3 um in 8 fingers), each a separate instance so each draws its own mismatch; cascodes of equal density on both outputs.
      - mismatch, 30 samples (range_ratio); the array bench waits for the drawn array
-     - 49.20 to 50.74 at 3 sigma at tt, met; the extracted array alone 49.45 to 50.56 (tt) and within 49.32 to 50.70 at the extreme corners; away from tt the channel misses (48.92 at ss_cold, 51.42 at ff_hot, make mismatch-corners), pending
+     - 49.21 to 50.73 at 3 sigma at tt, met; the extracted array alone 49.45 to 50.56 (tt) and within 49.32 to 50.70 at the extreme corners; away from tt the channel misses (48.92 at ss_cold, 51.42 at ff_hot, make mismatch-corners), pending
    * - R4
      - Pile-up at corners: the kit's R and C corners move the zero to 243 or 363 ns; a 1.28 pC pulse 2 us after 3.84 nC is missed or the comparator never re-arms
      - high
      - PZ3..PZ0 in the first cut: 16 codes of 3.9 % from -31 % to +27 %. The train searches the code at each corner. Rising trip at VTH, hysteresis below it, VTH at baseline + 3 mV.
      - train at every corner
-     - codes 4 (ss), 8 (tt), 14 (ff); worst 0.65 % FS (ss_hot); every pulse triggered once
+     - codes 4 (ss), 8 (tt), 14 (ff); worst 0.66 % FS (ss_hot); every pulse triggered once
    * - R5
      - Pedestal: a 1 % idle residue alone gives 2.1 mV, and VBL made as I*R lands 1:1 on OUT_HI
      - high
      - IN sink and high idle sink as identical 50-unit groups on one gate line, the high sink cascoded to the IN level; VCM2 and VCM from one string of wide rppd (0.17 % sigma at 20 uA and 8 um; the same area at 100 uA now). PED<3:0> trims what is left: eighths of a sink unit on the same line, 0.48 mV a code, code 8 no shift.
      - mismatch, 30 samples (pedestal, comparator_offset before trim; ped_trimmed after, each sample at its own code)
-     - pedestal sigma 1.02 mV; comparator offset sigma 0.37 pC; both met. After the trim every sample within 0.224 mV of 0.25 V (row 0.3 mV, met; signoff sim, 30 samples at tt, after the run at a04402e)
+     - pedestal sigma 1.017 mV; comparator offset sigma 0.370 pC; both met. After the trim every sample within 0.233 mV of 0.25 V (row 0.3 mV, met)
    * - R6
      - Clipping: a clip above 240 uA saturates the high shaper on every low-range pulse, and its recovery before the next pulse was not budgeted
      - high
@@ -59,25 +59,25 @@ latest whole runs.
      - medium
      - IN sink and high idle sink on one line, so its noise cancels at the high shaper; line filter 5.2 kohm and 2.4 pF; the bias bypasses the VREF_IN filter for the first 10 us.
      - noise and startup at every corner
-     - start-up 3.3 to 5.3 us at four corners, ff_hot after the run (README), met
+     - start-up 3.32 to 5.34 us, met
    * - R8
      - Noise budget: a PMOS pair at 0.4 mA cannot reach 1.5 nV/rtHz, and a beta-multiplier I_Q rises to 0.24 mA when hot
      - medium
      - Amplifier at 0.9 mA; I_Q from a weak-inversion beta multiplier on rsil, whose tempco nearly cancels U_T's (133 to 138 uA over the corners).
      - noise at every corner; power
-     - 13.4 to 18.3 fC, missed at ff_cold (16.3) and ff_hot (18.3), pending; 4.44 mW
+     - 13.42 to 18.25 fC, missed at ff_cold (16.25) and ff_hot (18.25), pending; 4.44 mW
    * - R9
      - CPU: about 230 devices; 30 mismatch samples and the trains make the whole sign-off 45 to 70 minutes on 2 cores
      - medium
      - One thread a run; decks save only the nodes they read; the mismatch bench is one 6.7 us transient whose pedestal trim starts from its own operating point; each trim search interpolates (four short runs); the trains step at most 6 ns, one train a bench; the bias start-up records end 40 us after the ramp, and a ready bench keeps the long records; the array's sign-off runs beside the channel's at a lower priority.
      - CI wall time, recorded in the README
-     - the run at a04402e took 40 min on 8 cores, the one at 199e71c 26.5 min; the whole run at bc3159a took 1207 s (README)
+     - the run at a04402e took 40 min on 8 cores, the one at 199e71c 26.5 min, at bc3159a 1207 s; at e377a53, with the stab sweep on the block fixtures, 1004 s (README)
    * - S1
      - The sigma rows took absolute values, which read a true sigma about 40 % low
      - high
      - pedestal_mv and offset_pc are printed as signed deviations from the nominal 0.250 V baseline; only figures judged by a plain maximum are magnitudes.
      - mismatch, 30 samples
-     - fixed: the 30 samples span -0.86 to +2.84 mV and -0.75 to +0.32 pC
+     - fixed: the 30 samples span -1.74 to +1.95 mV and -0.55 to +0.86 pC
    * - S2
      - The channel's rows are never re-run with the extracted array; 1 pF from the array gate to ground could add 21 fC of ripple
      - high
@@ -89,13 +89,13 @@ latest whole runs.
      - high
      - The calibration takes the smallest tail at or below baseline 2 us after 3.84 nC. A row of our own runs the train with the SiPM decay 2 % (half a trim step) longer than the one the trim was calibrated on.
      - train_detuned at every corner
-     - worst 0.98 % FS (ss_hot), every pulse triggered once, met; ff_hot after the run (README)
+     - worst 0.98 % FS (ss_hot), every pulse triggered once, met
    * - D1
      - The clamp's loop was judged only at 12 mA, its best point; near its onset it had 40.1 deg at ff_cold with 0.33 mA drawn from IN
      - high
      - The stab bench sweeps every loop over its signal range: the input loop at 0, 0.24, 1, 4 and 12 mA; each clamp on a 0.02 to 0.04 mA grid over its onset (the low shaper's with the extra current put into its own input, since IN reaches its onset only past 12 mA) and on to its top; each shaper stage at idle and at the top of its range; the bias core. 8 kohm in series with the clamp's 1 pF kick (bypassed by 0.5 pF) damps the clamp near onset; stage 1's Miller network is 1.4 kohm and 4 pF.
-     - stab at every corner (least of every loop at every point)
-     - least phase margin 55.85 deg (ss_hot, input loop at idle), least gain margin 14.87 dB (tt, stage 1 at idle) at four corners; ff_cold after the run (README); the clamp keeps at least 59 deg and 14.7 dB from its onset to 12 mA (stab, signoff sim at every corner)
+     - stab at every corner (least of every loop at every point, each on its block fixture); make stab-compare
+     - least phase margin 55.84 deg (ss_hot, input loop at idle), least gain margin 11.93 dB (ff_cold, the low shaper's stage 1 at 8 mA); the clamps keep at least 59.06 deg and 14.83 dB from onset to 12 mA. The sweep runs on the block fixtures; on the whole channel (make stab-compare) the least margins agree within 0.17 deg and 0.21 dB (doc/stab_fixtures.md)
    * - D2
      - noise, ripple and inl ran the PZ code 8 at every corner while the trimmed channel uses 4 (ss) and 14 (ff): the gain read 8 % high at ss_hot
      - high
@@ -113,7 +113,7 @@ latest whole runs.
      - high
      - Whole-channel start-up benches with 1 us and 100 us ramps: startup records the bias currents for 40 us after the ramp, ready the baselines past the timer's release. PON, a timer in the bias (a hundredth of a bias unit into 26 pF, about 160 us), holds transmission gates across the tap filters and the shapers' reference filters, which a string at five times its former current pre-charges. A row of our own, channel_ready: both baselines within 1 mV of final within 20 us of the ramp's end.
      - startup at every corner (startup, channel_ready); the startup_open fault
-     - bias start-up 3.3 to 5.3 us, channel ready 6.0 to 10.8 us at four corners; ff_hot after the run (README); the fault: README
+     - bias start-up 3.32 to 5.34 us, channel ready 5.91 to 10.77 us; the fault: README
    * - D5
      - ss transistors with fast R and C at 1.08 V and 85 C missed noise as ff_hot does; no locked corner crosses R and C against the transistors
      - medium

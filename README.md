@@ -27,29 +27,32 @@ A 4-bit trim, PED<3:0>, sets the high range's idle baseline to 0.25 V in steps o
 
 ## Results
 
-The figures below come from the whole sign-off run at commit bc3159a, `bash .ci/run` with an empty HOME in a fresh
+The figures below come from the whole sign-off run at commit e377a53, `bash .ci/run` with an empty HOME in a fresh
 clone (all five corners, 30 mismatch samples). It ended green: the channel SIGNOFF OPEN, with only the noise row
 open and listed in `signoff/pending`, and the unit array SIGNOFF PASS. Every channel bench simulates the unit array as
 drawn and extracted (Magic's capacitance extraction with each unit's fingers merged, `make extracted`) and every
 other block as its schematic with estimated wire loads between the blocks; signoff labels such a netlist
 "schematic". Noise, ripple, inl, both trains and the model each ran at their corner's own trim code: 8 at tt, 4 at
-both ss corners and 14 at both ff corners.
+both ss corners and 14 at both ff corners. Every figure but the stability margins is the same as in the whole run at
+bc3159a, whose decks these are; the stab bench now sweeps every loop on the block fixtures (below).
 
-The whole sign-off (both configurations, as `make test` runs them) took 1207 s of wall time on 8 cores in that run,
-7 s over the 20 minutes aimed at: the channel's rows 978 s, its two faults 228 s, the array's sign-off beside them.
-Two later whole runs gave the channel's sign-off 10 jobs at once, so that the ratio_units fault would run its model
-bench at all five corners together: 1228 s (commit 005f8e7, which also stopped on a train, below) and 1260 s (commit
-ffb6b3a, green), slower than with 8, so that was taken out. What the time went on and what was cut is in
-`doc/failures.md` ("Sign-off time"). The run at dbf382d, the configuration of bc3159a again (8 jobs), was green and
-took 1356 s (channel rows 1089 s, faults 266 s): the same sign-off varies by more than 100 s from run to run on this
-machine; the run at 4e614b8 (two small measurement mends after it) was green too and took 1455 s (channel rows
-1150 s, faults 304 s). The 20 minutes are not met.
+The whole sign-off (both configurations, as `make test` runs them) took 1004 s of wall time on 8 cores in that run,
+within the 20 minutes: the channel's rows 737 s, its two faults 266 s, the array's sign-off beside them; `.ci/run`
+took 17 min 37 s in all. The stab bench had taken 30 % of the channel's time: it found 62 operating points of the
+whole channel a corner, each 1300 to 1500 Newton iterations of gmin stepping. It now runs every loop at every point
+on the block fixtures that the trim search and the model bench use (`rivaq/stab_fixtures.py`), where an operating
+point costs about a sixth; the whole channel's sweep stays as the bench `stab_channel`, and `make stab-compare` runs
+both at every corner: the least margins agree within 0.17 deg and 0.21 dB (`doc/stab_fixtures.md`). The run before,
+at 48f4bc3 (the decks of bc3159a), took 1347 s with nothing else running on the machine; earlier runs of that
+configuration took 1207 to 1455 s. What the time went on and what was cut is in `doc/failures.md` ("Sign-off time").
 
 The runs before bc3159a stopped in the simulator at comparator edges ('timestep too small'), first next to the
 bench's bond-wire inductance, which the bench's supply no longer models. Such stops have not gone: the run at 005f8e7
 stopped the detuned train at ss_hot at a comparator edge, from a deck that differed from the green one only in how
 its 6 ns step was written. Any small change moves the stop from one run to another, the cause is not found, and a
-run can fail on one at any corner (`doc/failures.md`). This is the sign-off's main open problem.
+run can fail on one at any corner (`doc/failures.md`). The decks of the trains, where the stops have come, are those
+of bc3159a, and ngspice repeats a run exactly: every green run since has run the same trains. This is the sign-off's
+main open problem.
 
 Table as signoff wrote it for that run (`build/signoff/rivaq/spec/table.md`), rows in its order:
 
@@ -65,8 +68,8 @@ Table as signoff wrote it for that run (`build/signoff/rivaq/spec/table.md`), ro
 | Quiescent power, tt 1.2 V 27 C | at most 5 mW | 4.44 | | met |
 | Full scale, 16-pulse train at tt | at most 5 % | 1.69 | | met |
 | 16-pulse train at 500 kHz, both ranges | at most 2 % FS, one trigger a pulse | 0.66 (ss_hot) | 0.12 to 0.66 | met |
-| Phase margin, every loop over its signal range | at least 45 deg | 55.84 (ss_hot) | 55.84 to 62.67 | met |
-| Gain margin, every loop over its signal range | at least 10 dB | 12.04 (ff_cold) | 12.04 to 16.37 | met |
+| Phase margin, every loop over its signal range | at least 45 deg | 55.84 (ss_hot) | 55.84 to 62.66 | met |
+| Gain margin, every loop over its signal range | at least 10 dB | 11.93 (ff_cold) | 11.93 to 16.38 | met |
 | Bias start-up after 1 us and 100 us ramps, channel loads | at most 10 us | 5.34 (ss_hot) | 3.32 to 5.34 | met |
 | Model against transistors, high-range gain | at most 2 % | 0.20 (ff_hot) | 0.04 to 0.20 | met |
 | Stretch: input noise | at most 8 fC | 18.25 | | missed (stretch) |
@@ -325,6 +328,7 @@ Other targets, outside CI:
 | `make crossings` | the channel's benches at the six crossed corners; the table goes to `build/crossings/table.md` and is recorded in `doc/crossings.md` |
 | `make mismatch-corners` | the mismatch bench with 30 samples at ss_cold and ff_hot, recorded in `doc/crossings.md` |
 | `make trim-fixture` | the trim search on the channel and on the high shaper alone at every corner, to show that the benches' shortcut picks the channel's code |
+| `make stab-compare` | the stability sweep on the block fixtures (the sign-off's stab bench) and on the whole channel (`stab_channel`) at every corner, tabled point by point in `build/stab-compare/table.md` and recorded in `doc/stab_fixtures.md` |
 | `make linearity` | the model bench at tt, then both ranges from 1.28 pC to 3.84 nC by its model and their INL in `doc/linearity.png` |
 | `make spectrum` | the model bench at tt, then a 662 keV stream through BGO, a SiPM and the model into `doc/spectrum.png` |
 | `make plots` | the noise bench at tt and ff_hot and the ripple sweep at tt and ss_hot into `doc/noise_ripple.png` |

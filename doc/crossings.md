@@ -20,6 +20,10 @@ judged against the same rows. Each bench finds its own trim code there as it doe
 `make mismatch-corners` runs the mismatch bench with 30 samples at ss_cold and ff_hot. Both write their tables with
 `rivaq/crossings.py` from the tables that `signoff sim` leaves in each run folder.
 
+The stab rows below come from the sweep on the whole channel, which was the stab bench at ab41b84. The stab bench now
+runs the same sweep on the block fixtures, and the whole channel's is bench `stab_channel`; `make crossings` runs the
+former. Both sweeps' least margins at these crossings are compared in `doc/stab_fixtures.md`.
+
 ## What the crossings showed
 
 The runs below are `make crossings` and `make mismatch-corners` at commit ab41b84 (the circuit and benches of the

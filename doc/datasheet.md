@@ -61,13 +61,14 @@ against the supply or against R and C) were run outside the sign-off; `doc/cross
 
 ## Electrical characteristics
 
-Over the five corners, from the whole sign-off run at commit bc3159a (`bash .ci/run` in a fresh clone, SIGNOFF OPEN
+Over the five corners, from the whole sign-off run at commit e377a53 (`bash .ci/run` in a fresh clone, SIGNOFF OPEN
 with only the noise row open), schematic with the unit array extracted; generated from that run's
 `build/signoff/rivaq/spec/values.csv` by `python3 -m rivaq.datasheet VALUES --limits signoff/rivaq.limits.toml
 signoff/rivaq.toml`. Min and max are over the corners, typ is tt; the 30-sample rows show their statistic at tt in
 both columns; "netlist" is signoff's label. Figures from the model rows (model_gain, model_ratio, low_inl_stretch)
 come from the model bench: the model fitted from block runs at that corner, against one transistor-level channel
-pulse.
+pulse. The margins (phase_margin, gain_margin) come from every loop swept on the block fixtures; on the whole
+channel the least margins agree within 0.17 deg and 0.21 dB at every corner (`doc/stab_fixtures.md`).
 
 | row | min | typ (tt) | max | unit | min at | max at | netlist | limit | what |
 |---|---|---|---|---|---|---|---|---|---|
@@ -81,8 +82,8 @@ pulse.
 | power | 4.443 | 4.443 | 4.443 | mW | tt | tt | schematic | at most 5 | Quiescent power at typical, 1.2 V, 27 C |
 | full_scale_typ | 1.685 | 1.685 | 1.685 | % | tt | tt | schematic | at most 5 | Whole channel, 16-pulse train at 500 kHz: 76.8 pC and 3.84 nC each give 0.48 V at typical (worst error) |
 | train | 0.1153 | 0.2381 | 0.6619 | % | ff_cold | ss_hot | schematic | at most 2 | Whole channel, 16-pulse train at 500 kHz over both ranges: worst pulse error from its range's fitted line, of full scale; a missed trigger counts 100 |
-| phase_margin | 55.84 | 59.91 | 62.67 | deg | ss_hot | ss_cold | schematic | at least 45 | Least phase margin of every feedback loop (input buffer at idle and at 12 mA, each shaper amplifier, any loop in the bias) |
-| gain_margin | 12.04 | 15.26 | 16.37 | dB | ff_cold | ss_cold | schematic | at least 10 | Least gain margin of the same loops |
+| phase_margin | 55.84 | 59.9 | 62.66 | deg | ss_hot | ss_cold | schematic | at least 45 | Least phase margin of every feedback loop (input buffer at idle and at 12 mA, each shaper amplifier, any loop in the bias) |
+| gain_margin | 11.93 | 15.27 | 16.38 | dB | ff_cold | ss_cold | schematic | at least 10 | Least gain margin of the same loops |
 | startup | 3.317 | 4.246 | 5.337 | us | ff_cold | ss_hot | schematic | at most 10 | Bias start-up: time from the end of a 1 us and of a 100 us supply ramp to every bias current within 1% of final (worst) |
 | model_gain | 0.03903 | 0.05337 | 0.1965 | % | ss_cold | ff_hot | schematic | at most 2 | Python model against the transistors: high-range gain, from block simulations at the same corner |
 | noise_stretch | 13.42 | 15.81 | 18.25 | fC | ss_cold | ff_hot | schematic | at most 8 | Input-referred noise, stretch |
@@ -98,7 +99,7 @@ before the pedestal trim); largest internal shaper swing at 76.8 pC 0.376 V (inl
 
 ## Mismatch
 
-Thirty fixed-seed samples at tt, before trim unless said, from the whole run at bc3159a (schematic, unit array
+Thirty fixed-seed samples at tt, before trim unless said, from the whole run at e377a53 (schematic, unit array
 extracted):
 
 | figure | limit | value |
@@ -118,7 +119,7 @@ gives the ratio within 49.32 to 50.70 at every corner.
 `rivaq/model.py` describes each range by its gain, intercept, pedestal, INL curve, clip and noise, fitted by the
 model bench from block runs at the corner (the buffer and range split with the SiPM: DC sweeps and a pulse
 transient; each shaper alone: AC transfer, DC sweep and pulses; `.noise` of the channel). It is checked against one
-transistor-level pulse of 38.4 pC at the same corner (row model_gain above: 0.04 to 0.20 % in the run at bc3159a). From the runs of the
+transistor-level pulse of 38.4 pC at the same corner (row model_gain above: 0.04 to 0.20 % in the run at e377a53). From the runs of the
 model bench with `signoff sim` at tt, ss_cold and ff_hot (README, "The model of errors and noise"):
 
 | figure (model) | tt | ss_cold | ff_hot |
@@ -200,11 +201,9 @@ model bench at tt; sources and method in `spectrum.md`). The model's electronics
 
 ## Rows not met
 
-- **Input noise**: 18.25 fC at ff_hot and 16.25 fC at ff_cold against 16 fC (run at bc3159a, schematic with the
+- **Input noise**: 18.25 fC at ff_hot and 16.25 fC at ff_cold against 16 fC (run at e377a53, schematic with the
   array extracted); 13.4 to 15.8 fC at tt, ss_cold and ss_hot. Also missed at three crossed corners with fast R and
   C. Four attempts are recorded in `doc/open_rows.md`; a re-plan of the noise budget is the next work. The 8 fC
   stretch row is missed everywhere.
 - **Range ratio away from tt**: 48.92 at ss_cold and 51.42 at ff_hot (30 samples, before the pedestal trim) against
   49 to 51; met at tt.
-- **Sign-off time**: the whole run at bc3159a took 1207 s of sign-off on 8 cores, 7 s over the 20 minutes aimed
-  at, and the one at dbf382d, of the same configuration, 1356 s (README).

@@ -307,6 +307,16 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   11). The gmin steps themselves converge slowly: the shaper fixture alone takes 1001 iterations with 50 a step and
   2147 with 200, and gmin factors from 1.5 to 100 changed the count by at most 15 %. Every bench stays on dynamic
   gmin stepping.
+- **The stab sweep moved to the block fixtures: 1004 s.** The whole run at 48f4bc3 (the decks of bc3159a, with
+  nothing else running on the machine) took 1347 s, the channel's rows 1118 s, and the stab sweep's run folders took
+  2450 of the 8230 s of the channel's. Every loop at every point now runs on the fixture that the trim search and the
+  model bench use (`rivaq/stab_fixtures.py`: the split fixture for the input loop and the bias core, each shaper's
+  fixture for its clamp and stages), where an operating point takes 0.9 s against 6.1 s on the channel at tt; the
+  sweep takes 57 to 79 s a corner alone. `make stab-compare` ran both sweeps at the five corners: the least margins
+  agree within 0.17 deg and 0.21 dB, every point within 0.30 deg and 0.21 dB but two at the clamps' onsets
+  (`doc/stab_fixtures.md`). The whole run at e377a53 took 1004 s (channel rows 737 s, faults 266 s). What is left at
+  the end: the ratio_units fault's model bench runs four corners at once and then the fifth, 237 s of the faults'
+  266 s with one to three jobs running.
 
 ## Pedestal trim
 - **Narrow bit devices carried too little.** The first PED bits were one, two and four cells of the sink unit's
