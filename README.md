@@ -93,9 +93,9 @@ in `doc/design_review.rst`; every design failure met on the way is in `doc/failu
 
 ![16-pulse train at typical](doc/train_tt.png)
 
-The train above (the whole run at commit a04402e, before the pedestal trim, tt, unit array extracted; drawn from the run's record by `rivaq/plot_train.py`, which
-`make train` runs again) interleaves both ranges; the 3.84 nC pulse at 30 us is followed 2 us later by 1.28 pC,
-which is read and triggers once.
+The train above (`make train` at commit cfc4eac, tt, unit array extracted, whose figures are those of the whole run at
+e377a53; drawn from the run's record by `rivaq/plot_train.py`) interleaves both ranges; the 3.84 nC pulse at 30 us is
+followed 2 us later by 1.28 pC, which is read and triggers once.
 
 ### Unit array layout
 

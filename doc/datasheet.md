@@ -174,9 +174,9 @@ The unit array is drawn (`layout/unit_array.py`): 101 units of 196/1.3 um in 7 r
 
 ## Plots
 
-**16-pulse train at 500 kHz, both ranges interleaved, tt** (the train bench's record in the whole run at commit
-a04402e, before the pedestal trim; `make train` draws it again; schematic with the unit array extracted). The 3.84 nC pulse at 30 us is followed 2 us later by 1.28 pC, which is read and triggers
-once.
+**16-pulse train at 500 kHz, both ranges interleaved, tt** (the train bench's record from `make train` at commit
+cfc4eac, whose figures are those of the whole run at e377a53; schematic with the unit array extracted). The 3.84 nC
+pulse at 30 us is followed 2 us later by 1.28 pC, which is read and triggers once.
 
 ![16-pulse train at typical](train_tt.png)
 
