@@ -277,8 +277,11 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   reltol 1e-3, with trtol 1, with 30 fF on the comparator's x2, without the kit buffer on TRIG, or with the supply
   tied straight to VDD, and stopped again with the 1 Tohm shunts removed: any small change moves the stop, so none
   of these is a fix. Its waveforms show the comparator in a slow falling edge (x2 rising 80 mV a 6 ns step) when
-  Newton stops converging at every step down to 1e-20 s. The cause is not found; the stops at comparator edges stay
-  the sign-off's main open problem, and a run can fail on one at any corner.
+  Newton stops converging at every step down to 1e-20 s. Paused 9 ns before the stop (`stop when`) and resumed, the
+  same deck ran to its end, with its options as they were and with each of reltol 1e-3, vntol 1e-5, abstol 1e-10,
+  chgtol 1e-12, trtol 1, 200 iterations a step or the trapezoidal rule set at the pause: the pause alone changes the
+  step history enough, so the stop could not be examined that way. The cause is not found; the stops at comparator
+  edges stay the sign-off's main open problem, and a run can fail on one at any corner.
 - **Fewer Newton iterations a gmin step hung an operating point.** With `itl2=20` in every bench (20 iterations a
   gmin step where the default gives 50), the stab sweep's 62 operating points a corner each took a fifth to a half
   fewer iterations, and noise, inl and model at ss_cold passed; in the whole run at b49eee0 the model bench's split
