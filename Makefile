@@ -22,6 +22,10 @@ setup:
 # steps, runs beside it into a log that is printed after. Either failing fails the target. The
 # array's runs at a lower priority (nice 10): they take the cores that the channel's last long
 # benches and its two faults leave idle, rather than slowing its benches while all eight are busy.
+# The channel's sign-off runs 10 jobs at once on 8 cores: its two faults share the job slots, and
+# with 8 the ratio_units fault's model bench ran four corners and then the fifth alone (237 of the
+# faults' 266 s in the run at e377a53, 271 of 308 s in the one at bcea997).
+CHANNEL_JOBS := $(shell echo $$(( $(JOBS) * 5 / 4 )))
 test: setup extracted
 	$(PYTHON) -m pytest -q tests
 	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs
@@ -30,7 +34,7 @@ test: setup extracted
 	  name=$$(basename $$config .toml); \
 	  ( nice -n 10 signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
 	done; \
-	echo "signoff run signoff/rivaq.toml"; signoff run signoff/rivaq.toml || status=1; \
+	echo "signoff run -j $(CHANNEL_JOBS) signoff/rivaq.toml"; signoff run -j $(CHANNEL_JOBS) signoff/rivaq.toml || status=1; \
 	wait; \
 	for config in $(filter-out signoff/rivaq.toml,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
