@@ -320,6 +320,16 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   (`doc/stab_fixtures.md`). The whole run at e377a53 took 1004 s (channel rows 737 s, faults 266 s). What is left at
   the end: the ratio_units fault's model bench runs four corners at once and then the fifth, 237 s of the faults'
   266 s with one to three jobs running.
+- **Then 1278 s with the same work.** The next whole run, at bcea997 (documents only after e377a53), took 1278 s:
+  every figure the same, but 145 CPU-minutes against 114, so the machine itself ran about a quarter slower; its
+  faults took 308 s, 271 of them the ratio_units fault's model bench, four corners and then the fifth. With 10 jobs
+  for the channel's sign-off on the 8 cores (84d10c9) that bench runs its five corners at once and the faults took
+  229 s, but the whole run took 1206 s with 153 CPU-minutes. Trains with steps of at most 8 ns were about 15 % faster but
+  read full scale 0.14 % FS off those with 6 ns (1.82 against 1.69 %), and the ready bench with steps of at most
+  500 ns or 1 us moved channel_ready by up to 0.3 and 0.45 us: neither was kept. The stab fixtures went to the
+  default 50 Newton iterations a gmin step (same margins at every point, every point converged at the crossings).
+  The whole run at bf76b4e took 1144 s with 144 CPU-minutes: within the 20 minutes, with about 60 s in hand on the
+  slower machine.
 
 ## Pedestal trim
 - **Narrow bit devices carried too little.** The first PED bits were one, two and four cells of the sink unit's

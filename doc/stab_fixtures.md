@@ -12,8 +12,9 @@ point takes about a sixth of that.
 The table below is `make stab-compare`'s output (`build/stab-compare/table.md`, written by
 `python3 -m rivaq.stab_fixtures --compare`), from both benches at the five corners with the unit array extracted,
 run on the working tree of commit e377a53 before it was committed (the commit changed only the module's docstring
-and its check of point names). Phase margin (PM) and gain margin (GM) of every loop at every point, the whole
-channel's first; the difference is the fixtures' less the channel's.
+and its check of point names). The fixtures then ran with 100 Newton iterations a gmin step; at bf76b4e they run
+with the default 50 and gave the same margins at every point at the five corners. Phase margin (PM) and gain margin
+(GM) of every loop at every point, the whole channel's first; the difference is the fixtures' less the channel's.
 
 What it shows: the least margins of each corner, which the rows judge, agree within 0.17 deg and 0.21 dB. Point by
 point the margins agree within 0.30 deg and 0.21 dB, except two points at the clamps' onsets, where the loop gain
@@ -25,7 +26,7 @@ have 10.8 deg and 1.9 dB in hand at their worst corner.
 
 At the six crossings of `doc/crossings.md` the fixtures' sweep (`python3 -m rivaq.stab_fixtures` run by hand on the
 netlists that `make crossings` wrote at ab41b84; the circuits have not changed since) converged at every point
-under the sign-off's dynamic gmin stepping. Its least margins against the channel's in that table:
+under the sign-off's dynamic gmin stepping, with 100 and with 50 Newton iterations a gmin step, to the same figures. Its least margins against the channel's in that table:
 
 | crossing | PM channel (deg) | PM fixtures (deg) | GM channel (dB) | GM fixtures (dB) |
 |---|---|---|---|---|
