@@ -44,30 +44,30 @@ def currents(names):
     return values
 
 
-# (loop, instance, probe, x, y, source, scale): the source's current at a point is the point's
-# current times scale. Every fixture's diode side carries the current drawn from IN, as the
-# channel's does, and its high and low sides mirror it 1:1 and 1:50, so the scale is 1 throughout.
+# (loop, instance, probe, x, y, source): the source carries the point's current. Every fixture's
+# diode side carries the current drawn from IN, as the channel's does, and its high and low sides
+# mirror it 1:1 and 1:50, so the points mean what they mean on the channel.
 SPLIT = (
-    ("input", "xbench.xbuffer", "input", "amp", "gate", "idetector", 1.0),
-    ("beta", "xbench.xbias", "beta", "vnd", "vn", "idetector", 1.0),
+    ("input", "xbench.xbuffer", "input", "amp", "gate", "idetector"),
+    ("beta", "xbench.xbias", "beta", "vnd", "vn", "idetector"),
 )
 HIGH = (
-    ("clamp_high", "xbench.xshaper", "clamp", "ca", "g", "idiode", 1.0),
-    ("stage1_high", "xbench.xshaper", "stage1", "v1x", "v1", "idiode", 1.0),
-    ("stage2_high", "xbench.xshaper", "stage2", "outx", "os", "idiode", 1.0),
+    ("clamp_high", "xbench.xshaper", "clamp", "ca", "g", "idiode"),
+    ("stage1_high", "xbench.xshaper", "stage1", "v1x", "v1", "idiode"),
+    ("stage2_high", "xbench.xshaper", "stage2", "outx", "os", "idiode"),
 )
 LOW = (
-    ("clamp_low", "xbench.xshaper", "clamp", "ca", "g", "iextra", 1.0),
-    ("stage1_low", "xbench.xshaper", "stage1", "v1x", "v1", "idiode", 1.0),
-    ("stage2_low", "xbench.xshaper", "stage2", "outx", "os", "idiode", 1.0),
+    ("clamp_low", "xbench.xshaper", "clamp", "ca", "g", "iextra"),
+    ("stage1_low", "xbench.xshaper", "stage1", "v1x", "v1", "idiode"),
+    ("stage2_low", "xbench.xshaper", "stage2", "outx", "os", "idiode"),
 )
 
 
-def loop_lines(loop, where, probe, x, y, source, scale, points):
+def loop_lines(loop, where, probe, x, y, source, points):
     lines = []
     for point, current in zip(points, currents(points)):
         lines += [
-            f"alter @{source}[dc] = {current * scale:.6e}",
+            f"alter @{source}[dc] = {current:.6e}",
             f"alter @v.{where}.vlp_{probe}[acmag] = 1",
             AC,
             f"let vx_re = real(v({where}.{x}))",
