@@ -47,10 +47,12 @@ both at every corner: the least margins agree within 0.17 deg and 0.21 dB (`doc/
 The machine then ran slower: the same work took 145 and 153 CPU-minutes in the next two whole runs against 114 in
 the run at e377a53, and the whole sign-off 1278 s (bcea997, documents only after e377a53) and 1206 s (84d10c9, with
 the channel's sign-off on 10 jobs, so that the ratio_units fault's model bench runs its five corners at once; its
-faults took 229 s against 308). The last whole run, at bf76b4e (the stab fixtures at the default 50 Newton
-iterations a gmin step), was green and took 1144 s with 144 CPU-minutes, within the 20 minutes (`.ci/run` 20 min
-15 s in all); every figure in it is that of the run at e377a53. The run at 48f4bc3, before the stab sweep moved,
-took 1347 s (160 CPU-minutes). What the time went on and what was cut is in `doc/failures.md` ("Sign-off time").
+faults took 229 s against 308). The run at bf76b4e (the stab fixtures at the default 50 Newton iterations a gmin
+step) was green and took 1144 s with 144 CPU-minutes, and the last, at c318281 (the same decks), green with 1209 s
+and 153 CPU-minutes; every figure in both is that of the run at e377a53. So the 20 minutes hold when the machine runs
+at full speed (about 950 s expected at 114 CPU-minutes) and are missed by up to 9 s when it runs a quarter to a
+third slower: not met with margin. The run at 48f4bc3, before the stab sweep moved, took 1347 s (160 CPU-minutes).
+What the time went on and what was cut is in `doc/failures.md` ("Sign-off time").
 
 The runs before bc3159a stopped in the simulator at comparator edges ('timestep too small'), first next to the
 bench's bond-wire inductance, which the bench's supply no longer models. Such stops have not gone: the run at 005f8e7

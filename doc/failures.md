@@ -328,8 +328,10 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   read full scale 0.14 % FS off those with 6 ns (1.82 against 1.69 %), and the ready bench with steps of at most
   500 ns or 1 us moved channel_ready by up to 0.3 and 0.45 us: neither was kept. The stab fixtures went to the
   default 50 Newton iterations a gmin step (same margins at every point, every point converged at the crossings).
-  The whole run at bf76b4e took 1144 s with 144 CPU-minutes: within the 20 minutes, with about 60 s in hand on the
-  slower machine.
+  The whole run at bf76b4e took 1144 s with 144 CPU-minutes, and the next, at c318281 with the same decks, 1209 s
+  with 153: on the slower machine the 20 minutes are met in one run and missed by 9 s in the other. Not met with
+  margin; the cuts not yet made are one pedestal trial less a mismatch sample (from the nominal step) and the
+  shorter records above, at their cost in accuracy.
 
 ## Pedestal trim
 - **Narrow bit devices carried too little.** The first PED bits were one, two and four cells of the sink unit's
