@@ -22,12 +22,13 @@ import sys
 from pathlib import Path
 
 from . import ngspice, stability, trim
+from .model_bench import FIXTURES, SPLIT_FILES
 from .waveform import MeasurementError
 
 CODE = 8
-SPLIT_FILES = ("circuits/range_split.spice", "benches/sipm.spice", "benches/split_bench.spice")
-HIGH_FILES = ("benches/sipm.spice", "benches/shaper_bench.spice")
-LOW_FILES = ("benches/sipm.spice", "benches/shaper_low_bench.spice")
+# The fixtures' files, as the model bench includes them
+HIGH_FILES = FIXTURES["high"][1]
+LOW_FILES = FIXTURES["low"][1]
 AC = "ac dec 20 1k 3g"
 
 
