@@ -48,8 +48,8 @@ The machine then ran slower: the same work took 145 and 153 CPU-minutes in the n
 the run at e377a53, and the whole sign-off 1278 s (bcea997, documents only after e377a53) and 1206 s (84d10c9, with
 the channel's sign-off on 10 jobs, so that the ratio_units fault's model bench runs its five corners at once; its
 faults took 229 s against 308). The run at bf76b4e (the stab fixtures at the default 50 Newton iterations a gmin
-step) was green and took 1144 s with 144 CPU-minutes, and the last, at c318281 (the same decks), green with 1209 s
-and 153 CPU-minutes; every figure in both is that of the run at e377a53. So the 20 minutes hold when the machine runs
+step) was green and took 1144 s with 144 CPU-minutes, the one at c318281 (the same decks) 1209 s with 153, and the
+last, at 20b13aa (the same decks), 1147 s with 147; every figure in all three is that of the run at e377a53. So the 20 minutes hold when the machine runs
 at full speed (about 950 s expected at 114 CPU-minutes) and are missed by up to 9 s when it runs a quarter to a
 third slower: not met with margin. The run at 48f4bc3, before the stab sweep moved, took 1347 s (160 CPU-minutes).
 What the time went on and what was cut is in `doc/failures.md` ("Sign-off time").
