@@ -45,22 +45,36 @@ echo "offset_pc = $&offset_pc"
 * The transient ran at PED code 8 (1000, no shift): the rows above are before trim. Each code up
 * takes one more step of current out of the high shaper's input and lowers OUT_HI's idle by a
 * step. Trial 1 is code 8, the transient's own operating point (its first point). Trial 2 is the
-* operating point at the end code on the side the residual asks for (15 where OUT_HI idles high,
-* else 0); the two give the sample's step, taken as linear. Trial 3 is the code whose predicted
-* residual is least. Where its residual is still over half a step, trial 4 reads the neighbour
-* across zero and the smaller residual is kept.
+* code that the design's step predicts (0.48 mV a code, the step of benches/ped_transfer.sp at tt),
+* or code 8's neighbour on the side the residual asks for where that is code 8 itself. Trials 1
+* and 2 give the sample's own step, taken as linear; where the code that its line predicts is not
+* yet read, trial 3 reads it, and where that is still over half a step from zero, trial 4 reads
+* its neighbour across zero. The least residual read is kept (the first of equals).
 * alter keeps the sample's devices; each operating point's vectors live only until the next, so
 * figures carried from one to the next are kept as strings.
 * Gmin stepping first, as everywhere: source stepping alone took 0.4 to 0.9 s an operating point
 * against 5 to 11 s, but failed at points of the stab bench after small changes to the circuit.
 let ped_mv = (v(out_hi)[0] - 0.25) * 1e3
 echo "ped trial 1: code 8, OUT_HI idle - 0.25 V = $&ped_mv mV"
+echo "ped_step_guess_mv = 0.48"
 set ped_at_8 = "$&ped_mv"
-set ped_code = 0
-if ped_mv > 0
-  set ped_code = 15
+set ped_chosen = 8
+set ped_residual = "$&ped_mv"
+let ped_guess = 8 + floor(ped_mv / 0.48 + 0.5)
+if ped_guess < 0
+  let ped_guess = 0
 end
-set ped_end = $ped_code
+if ped_guess > 15
+  let ped_guess = 15
+end
+if ped_guess = 8
+  let ped_guess = 7
+  if ped_mv > 0
+    let ped_guess = 9
+  end
+end
+set ped_code = "$&ped_guess"
+set ped_code_2 = $ped_code
 set ped_trial = 2
 while $ped_trial < 5
   let ped_bit3 = floor($ped_code / 8)
@@ -74,45 +88,49 @@ while $ped_trial < 5
   op
   let ped_mv = (v(out_hi) - 0.25) * 1e3
   echo "ped trial $ped_trial: code $ped_code, OUT_HI idle - 0.25 V = $&ped_mv mV"
-  let ped_next = $ped_trial + 1
-  if $ped_trial = 4
-    if abs(ped_mv) < abs($ped_residual)
-      set ped_chosen = $ped_code
-      set ped_residual = "$&ped_mv"
-    end
-  end
-  if $ped_trial = 3
+  if abs(ped_mv) < abs($ped_residual)
     set ped_chosen = $ped_code
     set ped_residual = "$&ped_mv"
-    let ped_neighbour = $ped_code + 1
-    if ped_mv < 0
-      let ped_neighbour = $ped_code - 1
-    end
-    let ped_next = 5
+  end
+  let ped_next = 5
+  if $ped_trial = 3
     if abs(ped_mv) > $ped_step / 2
+      let ped_neighbour = $ped_code + 1
+      if ped_mv < 0
+        let ped_neighbour = $ped_code - 1
+      end
       if ped_neighbour >= 0
         if ped_neighbour <= 15
-          let ped_next = 4
-          set ped_code = "$&ped_neighbour"
+          if ped_neighbour <> 8
+            if ped_neighbour <> $ped_code_2
+              let ped_next = 4
+              set ped_code = "$&ped_neighbour"
+            end
+          end
         end
       end
     end
   end
   if $ped_trial = 2
-    let ped_step_mv = ($ped_at_8 - ped_mv) / ($ped_end - 8)
+    let ped_step_mv = ($ped_at_8 - ped_mv) / ($ped_code - 8)
     set ped_step = "$&ped_step_mv"
     echo "ped_step_mv = $&ped_step_mv"
-    let ped_best = 8 + floor($ped_at_8 / ped_step_mv + 0.5)
-    if ped_best < 0
-      let ped_best = 0
+    let ped_line = 8 + floor($ped_at_8 / ped_step_mv + 0.5)
+    if ped_line < 0
+      let ped_line = 0
     end
-    if ped_best > 15
-      let ped_best = 15
+    if ped_line > 15
+      let ped_line = 15
     end
-    set ped_code = "$&ped_best"
+    if ped_line <> 8
+      if ped_line <> $ped_code
+        let ped_next = 3
+        set ped_code = "$&ped_line"
+      end
+    end
     * A step of the wrong sign or none: no code is chosen and the row's figure stays missing.
     if ped_step_mv <= 0
-      echo "pedestal trim: no step between code 8 and code $ped_end"
+      echo "pedestal trim: no step between code 8 and code $ped_code_2"
       let ped_next = 6
     end
   end

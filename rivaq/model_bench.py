@@ -13,9 +13,11 @@ Runs in its run folder, at the corner signoff gives it, with the array as signof
      model's high-range gain, and .noise at both outputs, which the model refers to the input
      charge through its own gains.
 The model is fitted from runs 2 and 3 and the noise of run 4 only; the channel's pulse is compared.
+Runs 2 to 4 are independent of one another and go three at a time (run 2 beside the search).
 """
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import model as m
@@ -236,15 +238,24 @@ def print_model(model, found):
 def main(folder):
     folder = Path(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    found = trim.search(folder, "shaper")
-    trim.print_trim(found)
-    code = found.code
-    ngspice.run(split_deck(), folder, "split_dc")
-    ngspice.run(split_deck(split_pulses()), folder, "split_pulses")
-    for side in ("high", "low"):
-        ngspice.run(shaper_deck(side, code), folder, f"shaper_{side}_small")
-        ngspice.run(shaper_deck(side, code, pulse_train(fixture_charges(side))), folder, f"shaper_{side}")
-    text = ngspice.run(channel_deck(code), folder, "channel")
+    # Seven independent runs after the search, three at a time: the split's two beside the search,
+    # then the channel pulse (the longest) first and the shapers' four beside it. Each run is one
+    # ngspice process of one thread, so the work is that of running them one after another.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        split = [pool.submit(ngspice.run, split_deck(), folder, "split_dc"),
+                 pool.submit(ngspice.run, split_deck(split_pulses()), folder, "split_pulses")]
+        found = trim.search(folder, "shaper")
+        trim.print_trim(found)
+        code = found.code
+        channel = pool.submit(ngspice.run, channel_deck(code), folder, "channel")
+        shapers = []
+        for side in ("high", "low"):
+            shapers.append(pool.submit(ngspice.run, shaper_deck(side, code), folder, f"shaper_{side}_small"))
+            shapers.append(pool.submit(ngspice.run, shaper_deck(side, code, pulse_train(fixture_charges(side))),
+                                       folder, f"shaper_{side}"))
+        for run in split + shapers:
+            run.result()
+        text = channel.result()
     noise = ngspice.figures(text, ["onoise_high_v", "onoise_low_v"])
     model, fitted = fit(folder, corner, code, noise["onoise_high_v"], noise["onoise_low_v"])
     m.save(model, folder / "model.json")

@@ -51,7 +51,11 @@ def run(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     osdi = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     init = "".join(f"osdi {osdi / model}.osdi\n" for model in MODELS)
-    (folder / ".spiceinit").write_text(init)
+    # Runs of one bench may share its folder at the same time: write the file under a name of
+    # the run's own and rename it, so that an ngspice starting meanwhile never reads it half written.
+    scratch = folder / f".spiceinit.{name}"
+    scratch.write_text(init)
+    os.replace(scratch, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

@@ -1,9 +1,10 @@
 """The pedestal trim PED<3:0>: its transfer, and the mismatch bench's trim checked again.
 
 benches/mismatch.sp reads OUT_HI's idle at PED code 8 (the transient's operating point) and at the
-end code on the side that the residual asks for (15 where OUT_HI idles high, else 0), takes the step
-as linear, applies the code that this predicts and, where that still leaves over half a step, reads
-the neighbour across zero. This post script reads the trials back from the log, makes the same choice and
+code that the design's step predicts (or code 8's neighbour on the side the residual asks for, where
+that is 8), takes the sample's step from the two as linear, reads the code that its line predicts
+where that is not yet read and, where that still leaves over half a step, the neighbour across zero;
+it keeps the least residual read. This post script reads the trials back from the log, makes the same choice and
 fails the run where the code or the residual that the deck printed differs from it, or where a
 trial is missing.
 
@@ -45,48 +46,75 @@ def read_trials(text):
     return trials
 
 
-def step_mv(trials):
-    """The step from the first two trials, code 8 and the end code: OUT_HI falls by it a code."""
-    if len(trials) < 3:
-        raise MeasurementError(f"{len(trials)} trim trials in the log, at least 3 due")
-    (code_middle, at_middle), (code_end, at_end) = trials[:2]
-    if code_middle != MIDDLE:
-        raise MeasurementError(f"the first trial is code {code_middle}, not {MIDDLE}")
-    due = LAST if at_middle > 0 else FIRST
-    if code_end != due:
-        raise MeasurementError(f"trial 2 took code {code_end}; with {at_middle:.4g} mV at code {MIDDLE} the end code "
-                               f"on that side is {due}")
-    step = (at_middle - at_end) / (code_end - MIDDLE)
-    if step <= 0:
-        raise MeasurementError(f"no step: OUT_HI idle {at_middle:.4g} mV at code {MIDDLE}, {at_end:.4g} mV at code {code_end}")
-    return step
-
-
-def predicted(at_middle, step):
-    """The code whose residual the line predicts least, and how far the line's zero is from a tie."""
-    exact = MIDDLE + at_middle / step
+def nearest(exact):
+    """The code nearest a point of the line, clipped to the range, and how far the point is from a tie."""
     code = min(max(math.floor(exact + 0.5), FIRST), LAST)
     return code, abs(exact - math.floor(exact) - 0.5)
 
 
-def choose(trials):
-    """Code, residual in mV and step in mV, by the deck's rule; raises where the trials break it."""
-    step = step_mv(trials)
-    code, from_tie = predicted(trials[0][1], step)
-    chosen, residual = trials[2]
-    # A line's zero within print precision of a tie may round either way in the deck.
-    if chosen != code and not (from_tie < 0.01 and abs(chosen - code) == 1):
-        raise MeasurementError(f"trial 3 took code {chosen}, the line predicts {code}")
-    neighbour = chosen + (1 if residual > 0 else -1)
-    due = abs(residual) > step / 2 and neighbour in CODES
-    if len(trials) != (4 if due else 3):
-        raise MeasurementError(f"{len(trials)} trials; with {residual:.4g} mV at code {chosen} and a "
-                               f"{step:.4g} mV step, {4 if due else 3} are due")
-    if due:
-        if trials[3][0] != neighbour:
-            raise MeasurementError(f"trial 4 took code {trials[3][0]}, the neighbour across zero is {neighbour}")
-        if abs(trials[3][1]) < abs(residual):
-            chosen, residual = trials[3]
+def check_code(trial, took, due, from_tie, why):
+    # A point within print precision of a tie may round either way in the deck.
+    if took != due and not (from_tie < 0.01 and abs(took - due) == 1):
+        raise MeasurementError(f"trial {trial} took code {took}; {why} gives {due}")
+
+
+def guessed(at_middle, guess_step):
+    """Trial 2's code: the one the design's step predicts, or code 8's neighbour where that is 8."""
+    if guess_step <= 0:
+        raise MeasurementError(f"the design's step is {guess_step:g} mV, not above zero")
+    code, from_tie = nearest(MIDDLE + at_middle / guess_step)
+    if code == MIDDLE:
+        return (MIDDLE + 1 if at_middle > 0 else MIDDLE - 1), 1.0
+    return code, from_tie
+
+
+def step_mv(trials, guess_step):
+    """The sample's step from the first two trials, code 8 and the guessed code: OUT_HI falls by it a code."""
+    if len(trials) < 2:
+        raise MeasurementError(f"{len(trials)} trim trials in the log, at least 2 due")
+    (code_middle, at_middle), (code_second, at_second) = trials[:2]
+    if code_middle != MIDDLE:
+        raise MeasurementError(f"the first trial is code {code_middle}, not {MIDDLE}")
+    due, from_tie = guessed(at_middle, guess_step)
+    check_code(2, code_second, due, from_tie, f"{at_middle:.4g} mV at code {MIDDLE} and a {guess_step:g} mV step")
+    if code_second == MIDDLE:
+        raise MeasurementError(f"trial 2 read code {MIDDLE} again")
+    step = (at_middle - at_second) / (code_second - MIDDLE)
+    if step <= 0:
+        raise MeasurementError(f"no step: OUT_HI idle {at_middle:.4g} mV at code {MIDDLE}, {at_second:.4g} mV at code {code_second}")
+    return step
+
+
+def choose(trials, guess_step):
+    """Code, residual in mV and the sample's step in mV, by the deck's rule; raises where the trials break it.
+
+    Trial 3 reads the code that the sample's line predicts where it is not yet read; trial 4 its
+    neighbour across zero where trial 3 leaves over half a step and the neighbour is not yet read.
+    The least residual read is kept, the first of equals.
+    """
+    step = step_mv(trials, guess_step)
+    read = [code for code, _ in trials[:2]]
+    line, from_tie = nearest(MIDDLE + trials[0][1] / step)
+    due = 2
+    if line not in read:
+        due = 3
+        if len(trials) >= 3:
+            third, at_third = trials[2]
+            check_code(3, third, line, from_tie, "the sample's line")
+            if third in read:
+                raise MeasurementError(f"trial 3 read code {third} again")
+            read.append(third)
+            neighbour = third + (1 if at_third > 0 else -1)
+            if abs(at_third) > step / 2 and neighbour in CODES and neighbour not in read:
+                due = 4
+                if len(trials) >= 4 and trials[3][0] != neighbour:
+                    raise MeasurementError(f"trial 4 took code {trials[3][0]}, the neighbour across zero is {neighbour}")
+    if len(trials) != due:
+        raise MeasurementError(f"{len(trials)} trials, {due} are due (step {step:.4g} mV)")
+    chosen, residual = trials[0]
+    for code, millivolts in trials[1:]:
+        if abs(millivolts) < abs(residual):
+            chosen, residual = code, millivolts
     return chosen, residual, step
 
 
@@ -95,7 +123,8 @@ def main(folder):
     if not log.is_file():
         raise MeasurementError(f"{log}: no ngspice log")
     text = log.read_text(errors="replace")
-    code, residual, step = choose(read_trials(text))
+    guess = figures(text, ["ped_step_guess_mv"])["ped_step_guess_mv"]
+    code, residual, step = choose(read_trials(text), guess)
     printed = figures(text, ["ped_code", "ped_trimmed_mv", "ped_step_mv"])
     if printed["ped_code"] != code:
         raise MeasurementError(f"the deck printed code {printed['ped_code']:g}, its trials give {code}")

@@ -1,6 +1,7 @@
 import argparse
 import sys
 from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -112,14 +113,23 @@ def search(folder, fixture):
     """The corner's trim code by the train's rule, simulated in folder on the given fixture."""
     found = {}
 
+    def simulate(code):
+        name = f"trim_{fixture}_{code:02d}"
+        ngspice.run(tail_deck(code, fixture, f"{name}.txt"), folder, name)
+        return read_tail(Path(folder) / f"{name}.txt")
+
     def tail(code):
         if code not in found:
-            name = f"trim_{fixture}_{code:02d}"
-            ngspice.run(tail_deck(code, fixture, f"{name}.txt"), folder, name)
-            found[code] = read_tail(Path(folder) / f"{name}.txt")
+            found[code] = simulate(code)
             print(f"trim code {code:2d} on the {fixture}: tail {found[code][0] * 1e3:+.3f} mV")
         return found[code][0]
 
+    # the bracket's two end codes, which every search reads first, are two runs at once
+    ends = (CODES[0], CODES[-1])
+    with ThreadPoolExecutor(max_workers=len(ends)) as pool:
+        for code, result in zip(ends, list(pool.map(simulate, ends))):
+            found[code] = result
+            print(f"trim code {code:2d} on the {fixture}: tail {result[0] * 1e3:+.3f} mV")
     code, re_arms = choose_code(tail)
     if not re_arms:
         print(f"no trim code leaves the tail at or below baseline on the {fixture}")

@@ -191,15 +191,19 @@ array extracted, no mismatch; 40 s of CPU time):
 | pedestal at code 8, no mismatch | -0.027 mV |
 
 The mismatch bench finds each sample's code after its transient: its operating point at code 8 (the transient's
-first point) and one at the end code on the side the residual asks for (15 where OUT_HI idles high, else 0) give the
-sample's step, taken as linear, the code nearest zero on that line is applied and its operating point read; where
-the residual is still over half a step, the neighbour across zero is read too and the smaller residual kept. The
-bench prints `ped_code` and `ped_trimmed_mv`, the residual's magnitude, which the row ped_trimmed holds to 0.3 mV in
-every sample; `rivaq/pedestal.py` reads the trials back from the log, makes the same choice and fails the run where
-the printed code or residual differs. With 30 samples at tt (`signoff sim ... mismatch --corner tt --samples 30`,
-unit array extracted) every sample met the row: residuals of 0.012 to
-0.224 mV, worst 0.224 mV (sample 26), against half a step of 0.24 mV; the samples' steps were 0.474 to 0.482 mV and
-their codes 4 to 12, with four codes to spare below and three above, and no sample needed the neighbour.
+first point) and one at the code that the design's step of 0.48 mV predicts (code 8's neighbour on the side the
+residual asks for, where that is 8 itself) give the sample's step, taken as linear; where the code nearest zero on
+that line is not yet read, it is read, and where its residual is still over half a step, the neighbour across zero
+too; the least residual read is kept. The bench prints `ped_code` and `ped_trimmed_mv`, the residual's magnitude,
+which the row ped_trimmed holds to 0.3 mV in every sample; `rivaq/pedestal.py` reads the trials back from the log,
+makes the same choice and fails the run where the printed code or residual differs. With 30 samples at tt (`signoff
+sim ... mismatch --corner tt --samples 30`, unit array extracted, with the deck of this paragraph) every sample met
+the row: residuals of 0.012 to 0.225 mV, worst 0.225 mV (sample 26), against half a step of 0.24 mV; the samples'
+steps were 0.458 to 0.508 mV (between code 8 and the code read second; the step from code 7 to 8 is the largest) and
+their codes 4 to 12, with four codes to spare below and three above. Every sample took two operating points (code 8
+and the predicted code), where the rule before (code 8, then the end code, then the predicted code) took three: the
+bench's 30 runs take about a sixth less time. Sample 26 now keeps code 7 (0.225 mV) where the rule before applied
+code 8 (0.233 mV).
 
 Before against after the trim was added, at tt, PED at mid-code, unit array extracted. Before is the previous
 commit (83c8d02), run with `signoff sim` in a copy beside this one; its 30-sample figures are those of the whole run at a04402e.

@@ -143,10 +143,11 @@ tt, 4 at both ss corners, 14 at both ff corners.
 
 **Pedestal, PED<3:0>.** Each code moves OUT_HI's idle by about -0.48 mV (code 0: +3.8 mV, code 15: -3.3 mV, from
 mid-code 8; `signoff sim signoff/rivaq.toml ped_transfer --corner tt`, unit array extracted). With the SiPM idle,
-read OUT_HI at code 8 and at the end code on the side the error asks for (15 where OUT_HI idles high, else 0), take
-the code nearest zero on that line against the wanted baseline (0.25 V), apply
-it and read once more; where the residual is still over half a step, try the neighbour across zero. Over the 30
-mismatch samples at tt every sample trimmed to within 0.3 mV (row ped_trimmed, below).
+read OUT_HI at code 8, apply the code that 0.48 mV a code predicts against the wanted baseline (0.25 V; code 8's
+neighbour on the side the error asks for, where that is 8 itself) and read again. The two reads give the part's own
+step; where the code nearest zero on that line is not yet read, apply and read it, and where its residual is still
+over half a step, try the neighbour across zero; keep the code that read nearest zero. Over the 30 mismatch samples
+at tt every sample trimmed to within 0.3 mV with two reads (row ped_trimmed, below).
 
 ## Start-up and ready time
 
