@@ -27,7 +27,7 @@ former. Both sweeps' least margins at these crossings are compared in `doc/stab_
 ## What the crossings showed
 
 The runs below are `make crossings` and `make mismatch-corners` at commit ab41b84 (the circuit and benches of the
-whole run at bc3159a), with the unit array extracted (merged fingers, `make extracted`) and every other block as its
+whole run at bc3159a; `make mismatch-corners` ran again at 2570093, with the same figures), with the unit array extracted (merged fingers, `make extracted`) and every other block as its
 schematic; signoff's status column says "on the schematic" for such a netlist. Noise misses at the three crossings
 with fast R and C and hot or cold transistors at 1.08 V: 18.20 fC at ff_lowv_hot, 18.23 fC at ss_fastrc_hot and
 16.25 fC at ss_fastrc_cold, as it does at ff_hot and ff_cold. It stays open with the noise row in `signoff/pending`.
@@ -141,15 +141,18 @@ Written by `make crossings` (`rivaq/crossings.py`) from the runs' tables.
 
 ## Mismatch at ss_cold and ff_hot, 30 samples
 
-Written by `make mismatch-corners` (`rivaq/crossings.py`) from the runs' tables.
+Written by `make mismatch-corners` (`rivaq/crossings.py`) from the runs' tables, run again at commit 2570093, where
+the pedestal trim reads the code that the design's step predicts second. Every figure equals that of the run at
+ab41b84: at both corners every sample's trim stops at an end code (code 0 at ss_cold, 15 at ff_hot), so the rule's
+change reads the same codes with one operating point fewer.
 
 | bench | corner | row | limit | figure | unit | status |
 |---|---|---|---|---|---|---|
 | mismatch | ss_cold | Range ratio from baseline-subtracted peaks at 64 pC, before trim (mean +- 3 sigma) | at least 49, at most 51 | 48.919 |  | missed on the schematic |
 | mismatch | ss_cold | High-range pedestal before trim (sigma) | at most 2 | 1.0648 | mV | met on the schematic |
 | mismatch | ss_cold | Comparator offset referred to input charge, with the shaper pedestal, before trim (sigma) | at most 0.6 | 0.35906 | pC | met on the schematic |
-| mismatch | ss_cold | High-range pedestal after trim: each sample at its own PED code (from operating points at code 8 and at code 0 or 15, linear), magnitude of OUT_HI idle minus 0.25 V | at most 0.3 | 20.334 | mV | missed on the schematic |
+| mismatch | ss_cold | High-range pedestal after trim: each sample at its own PED code (operating points at code 8 and at the code the design step predicts give the sample step, linear; the least residual read), magnitude of OUT_HI idle minus 0.25 V | at most 0.3 | 20.334 | mV | missed on the schematic |
 | mismatch | ff_hot | Range ratio from baseline-subtracted peaks at 64 pC, before trim (mean +- 3 sigma) | at least 49, at most 51 | 51.418 |  | missed on the schematic |
 | mismatch | ff_hot | High-range pedestal before trim (sigma) | at most 2 | 1.0682 | mV | met on the schematic |
 | mismatch | ff_hot | Comparator offset referred to input charge, with the shaper pedestal, before trim (sigma) | at most 0.6 | 0.38618 | pC | met on the schematic |
-| mismatch | ff_hot | High-range pedestal after trim: each sample at its own PED code (from operating points at code 8 and at code 0 or 15, linear), magnitude of OUT_HI idle minus 0.25 V | at most 0.3 | 21.789 | mV | missed on the schematic |
+| mismatch | ff_hot | High-range pedestal after trim: each sample at its own PED code (operating points at code 8 and at the code the design step predicts give the sample step, linear; the least residual read), magnitude of OUT_HI idle minus 0.25 V | at most 0.3 | 21.789 | mV | missed on the schematic |
