@@ -20,8 +20,10 @@ setup:
 
 # The channel's sign-off runs in the foreground; the unit array's, mostly short and single-threaded
 # steps, runs beside it into a log that is printed after. Either failing fails the target. The
-# array's runs at a lower priority (nice 10): they take the cores that the channel's last long
-# benches and its two faults leave idle, rather than slowing its benches while all eight are busy.
+# array's runs at the same priority: at nice 10 its last samples waited behind the channel's two
+# faults and its own faults then ran after the channel had finished (the run at 4f47184: the
+# channel's sign-off 1104 s, the array's 1180 s). At the same priority it is done within the
+# channel's rows, whose CPU time it shares either way.
 # The channel's sign-off runs 10 jobs at once on 8 cores: its two faults share the job slots, and
 # with 8 the ratio_units fault's model bench ran four corners and then the fifth alone (237 of the
 # faults' 266 s in the run at e377a53, 271 of 308 s in the one at bcea997).
@@ -32,7 +34,7 @@ test: setup extracted
 	@start=$$(date +%s); status=0; \
 	for config in $(filter-out signoff/rivaq.toml,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
-	  ( nice -n 10 signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
 	done; \
 	echo "signoff run -j $(CHANNEL_JOBS) signoff/rivaq.toml"; signoff run -j $(CHANNEL_JOBS) signoff/rivaq.toml || status=1; \
 	wait; \

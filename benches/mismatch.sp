@@ -18,6 +18,12 @@ xbench supply vth pz3 pz2 pz1 pz0 det out_hi out_lo trig rivaq_bench
 vvth vth 0 pwl(0 0.32 0.5u 0.32 4.5u 0.18)
 xpulse det 0 sipm_pulse q=64p t0=5.5u
 
+* KLU, the other sparse solver of ngspice: the 30 samples at tt took a quarter less time (15.3
+* against 20.5 CPU-minutes, signoff sim at 4f47184), figures within 0.05 % of the default solver's
+* (ped_trimmed 0.22497 against 0.22509 mV). Not in the [spice] options: it slowed the ready and
+* startup benches by a quarter or more, and .noise does not run with it.
+.options klu
+
 .save v(out_hi) v(out_lo) v(trig) v(vth) v(supply)
 
 .control
