@@ -13,6 +13,11 @@ vhigh d_hi 0 {vdd - output_drop}
 vlow d_lo 0 {vdd - output_drop}
 iinput d_in 0 136.4u
 xarray d_in d_hi d_lo d_in vdd unit_array
+* A first guess for the gate, about 0.34 V below VDD at idle at every corner: from it Newton takes
+* 9 iterations where from zero it took 243 (about 4 s of a 9 s run at tt, nearly all in the devices'
+* loads). It is released once met, so the point is the circuit's own (ratios within 1e-5 of those
+* without it, 8 samples at each corner).
+.nodeset v(d_in)={vdd - 0.34}
 
 .control
 set num_threads=1
