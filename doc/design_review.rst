@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the specification and the plan, and who
 worked concrete cases through it by hand. A second reading of the plan later added three cases (S1 to S3). Each
 finding below has the fix we carried into the design and the run that shows it closed. A review of the first cut
-later added D1 to D5. The figures in the last column come from the whole sign-off run at commit e377a53, at the five
+later added D1 to D5. The figures in the last column come from the whole sign-off run at commit 292c50c, at the five
 corners with the unit array extracted and every other block as its schematic, unless a figure names another run; the
 README gives the latest whole runs.
 
@@ -47,7 +47,7 @@ README gives the latest whole runs.
      - high
      - IN sink and high idle sink as identical 50-unit groups on one gate line, the high sink cascoded to the IN level; VCM2 and VCM from one string of wide rppd (0.17 % sigma at 20 uA and 8 um; the same area at 100 uA now). PED<3:0> trims what is left: eighths of a sink unit on the same line, 0.48 mV a code, code 8 no shift.
      - mismatch, 30 samples (pedestal, comparator_offset before trim; ped_trimmed after, each sample at its own code)
-     - pedestal sigma 1.017 mV; comparator offset sigma 0.370 pC; both met. After the trim every sample within 0.233 mV of 0.25 V (row 0.3 mV, met)
+     - pedestal sigma 1.017 mV; comparator offset sigma 0.370 pC; both met. After the trim every sample within 0.225 mV of 0.25 V (row 0.3 mV, met)
    * - R6
      - Clipping: a clip above 240 uA saturates the high shaper on every low-range pulse, and its recovery before the next pulse was not budgeted
      - high
@@ -71,7 +71,7 @@ README gives the latest whole runs.
      - medium
      - One thread a run; decks save only the nodes they read; the mismatch bench is one 6.7 us transient whose pedestal trim starts from its own operating point; each trim search interpolates (four short runs); the trains step at most 6 ns, one train a bench; the bias start-up records end 40 us after the ramp, and a ready bench keeps the long records; the array's sign-off runs beside the channel's; the stab sweep runs each loop on its block fixture, where an operating point costs a sixth of the channel's at a lower priority.
      - CI wall time, recorded in the README
-     - the run at a04402e took 40 min on 8 cores, the one at 199e71c 26.5 min, at bc3159a 1207 s; at e377a53, with the stab sweep on the block fixtures, 1004 s; at bf76b4e and c318281 1144 and 1209 s on a machine running a quarter to a third slower (README)
+     - the run at a04402e took 40 min on 8 cores, the one at 199e71c 26.5 min, at bc3159a 1207 s; at e377a53, with the stab sweep on the block fixtures, 1004 s; at bf76b4e and c318281 1144 and 1209 s on a machine running a quarter to a third slower; at 292c50c, with the model bench's runs three at a time, the mismatch trim one operating point shorter and the array's operating point from a nodeset, 1146 s on the slower machine (README)
    * - S1
      - The sigma rows took absolute values, which read a true sigma about 40 % low
      - high

@@ -27,31 +27,37 @@ A 4-bit trim, PED<3:0>, sets the high range's idle baseline to 0.25 V in steps o
 
 ## Results
 
-The figures below come from the whole sign-off run at commit e377a53, `bash .ci/run` with an empty HOME in a fresh
+The figures below come from the whole sign-off run at commit 292c50c, `bash .ci/run` with an empty HOME in a fresh
 clone (all five corners, 30 mismatch samples). It ended green: the channel SIGNOFF OPEN, with only the noise row
 open and listed in `signoff/pending`, and the unit array SIGNOFF PASS. Every channel bench simulates the unit array as
 drawn and extracted (Magic's capacitance extraction with each unit's fingers merged, `make extracted`) and every
 other block as its schematic with estimated wire loads between the blocks; signoff labels such a netlist
 "schematic". Noise, ripple, inl, both trains and the model each ran at their corner's own trim code: 8 at tt, 4 at
-both ss corners and 14 at both ff corners. Every figure but the stability margins is the same as in the whole run at
-bc3159a, whose decks these are; the stab bench now sweeps every loop on the block fixtures (below).
+both ss corners and 14 at both ff corners. Every figure but the mismatch rows is the same as in the whole run at
+e377a53, and every one but those and the stability margins as in the run at bc3159a, whose trains these are; the
+mismatch rows moved in the fourth or fifth digit (KLU and the pedestal trim's new rule, below) and the worst
+residual after the PED trim fell from 0.233 to 0.225 mV.
 
-The whole sign-off (both configurations, as `make test` runs them) took 1004 s of wall time on 8 cores in that run,
-within the 20 minutes: the channel's rows 737 s, its two faults 266 s, the array's sign-off beside them; `.ci/run`
-took 17 min 37 s in all. The stab bench had taken 30 % of the channel's time: it found 62 operating points of the
-whole channel a corner, each 1300 to 1500 Newton iterations of gmin stepping. It now runs every loop at every point
-on the block fixtures that the trim search and the model bench use (`rivaq/stab_fixtures.py`), where an operating
-point costs about a sixth; the whole channel's sweep stays as the bench `stab_channel`, and `make stab-compare` runs
-both at every corner: the least margins agree within 0.17 deg and 0.21 dB (`doc/stab_fixtures.md`).
-
-The machine then ran slower: the same work took 145 and 153 CPU-minutes in the next two whole runs against 114 in
-the run at e377a53, and the whole sign-off 1278 s (bcea997, documents only after e377a53) and 1206 s (84d10c9, with
-the channel's sign-off on 10 jobs, so that the ratio_units fault's model bench runs its five corners at once; its
-faults took 229 s against 308). The run at bf76b4e (the stab fixtures at the default 50 Newton iterations a gmin
-step) was green and took 1144 s with 144 CPU-minutes, the one at c318281 (the same decks) 1209 s with 153, and the
-last, at 20b13aa (the same decks), 1147 s with 147; every figure in all three is that of the run at e377a53. So the 20 minutes hold when the machine runs
-at full speed (about 950 s expected at 114 CPU-minutes) and are missed by up to 9 s when it runs a quarter to a
-third slower: not met with margin. The run at 48f4bc3, before the stab sweep moved, took 1347 s (160 CPU-minutes).
+The whole sign-off (both configurations, as `make test` runs them) took 1146 s of wall time on 8 cores in that run,
+with 138 CPU-minutes, within the 20 minutes: the channel's rows ended at 985 s and its two faults took the last
+161 s; the array's sign-off, beside them, ended at 432 s; `.ci/run` took 20 min 11 s in all. The machine ran slower
+than in the run at e377a53 (1004 s and 114 CPU-minutes for more work): the same deck of one mismatch sample took 47 s
+alone on it during this work and 34 to 39 s after the run. Before the cuts below, the runs at bf76b4e, c318281 and
+20b13aa took 1144, 1209 and 1147 s with 144 to 153 CPU-minutes on the slower machine: the 20 minutes were missed
+once, by 9 s. Cut since then:
+- the model bench runs its block simulations three at a time and every trim search its two end codes at once (the
+  same decks); the ratio_units fault's model benches, which run last, took 79 to 100 s against about 150 s;
+- the mismatch bench's pedestal trim reads the code that the design's step predicts second, one operating point a
+  sample fewer, and the mismatch deck runs on KLU: the 30 samples at tt take 15.3 CPU-minutes against 20.5 (with
+  the new rule; `signoff sim`, idle machine);
+- the array bench starts its operating point from a nodeset on the gate: 9 Newton iterations against 243, about
+  4 s less of a 9 s sample; the array's sign-off, 150 samples, had taken 1513 CPU-seconds (281 s alone);
+- the array's sign-off runs at the channel's priority: at nice 10 its last samples waited behind the channel's
+  faults and its own faults ran after them (run at 4f47184: the channel's sign-off 1104 s, the whole 1180 s).
+The run at 20195fa, with the array at the channel's priority but without its nodeset, took 1235 s with 148
+CPU-minutes, the array's whole work then falling within the channel's rows. The run at 292c50c has about 50 s of
+margin on the slower machine; on the machine of the run at e377a53 it would take about 900 s (an estimate, scaled
+by the mismatch sample's times above). The run at 48f4bc3, before the stab sweep moved to the block fixtures, took 1347 s.
 What the time went on and what was cut is in `doc/failures.md` ("Sign-off time").
 
 The runs before bc3159a stopped in the simulator at comparator edges ('timestep too small'), first next to the
@@ -84,7 +90,7 @@ Table as signoff wrote it for that run (`build/signoff/rivaq/spec/table.md`), ro
 | Stretch: low-range INL by the model | at most 1 % FS | 0.444 (ss_hot) | 0.106 to 0.444 | met (stretch) |
 | Train with the zero half a trim step short (own row) | at most 2 % FS | 0.98 (ss_hot) | 0.11 to 0.98 | met |
 | Channel ready: both baselines within 1 mV (own row) | at most 20 us | 10.77 (ss_cold) | 5.91 to 10.77 | met |
-| Pedestal after the PED trim, 30 samples at tt (own row) | at most 0.3 mV, every sample | 0.233 (sample 26) | 0.012 to 0.233 | met |
+| Pedestal after the PED trim, 30 samples at tt (own row) | at most 0.3 mV, every sample | 0.225 (sample 26) | 0.012 to 0.225 | met |
 | The model's range ratio at 64 pC (own row) | 49 to 51 | 49.53 (ss_cold) | 49.53 to 50.48 | met |
 
 Both planted faults were caught in that run (signoff: "faults 2 of 2 items passed"): with the start-up resistor
@@ -196,14 +202,13 @@ residual asks for, where that is 8 itself) give the sample's step, taken as line
 that line is not yet read, it is read, and where its residual is still over half a step, the neighbour across zero
 too; the least residual read is kept. The bench prints `ped_code` and `ped_trimmed_mv`, the residual's magnitude,
 which the row ped_trimmed holds to 0.3 mV in every sample; `rivaq/pedestal.py` reads the trials back from the log,
-makes the same choice and fails the run where the printed code or residual differs. With 30 samples at tt (`signoff
-sim ... mismatch --corner tt --samples 30`, unit array extracted, with the deck of this paragraph) every sample met
-the row: residuals of 0.012 to 0.225 mV, worst 0.225 mV (sample 26), against half a step of 0.24 mV; the samples'
-steps were 0.458 to 0.508 mV (between code 8 and the code read second; the step from code 7 to 8 is the largest) and
-their codes 4 to 12, with four codes to spare below and three above. Every sample took two operating points (code 8
-and the predicted code), where the rule before (code 8, then the end code, then the predicted code) took three: the
-bench's 30 runs take about a sixth less time. Sample 26 now keeps code 7 (0.225 mV) where the rule before applied
-code 8 (0.233 mV).
+makes the same choice and fails the run where the printed code or residual differs. In the whole run at 292c50c (30
+samples at tt, unit array extracted) every sample met the row: residuals of 0.012 to 0.225 mV, worst 0.225 mV
+(sample 26), against half a step of 0.24 mV; the samples' steps were 0.458 to 0.508 mV (between code 8 and the code
+read second; both ends are steps from 8 to 7, across the MSB, where mismatch spreads the step most) and their codes 4
+to 12, with four codes to spare below and three above. Every sample took two operating points (code 8 and the
+predicted code), where the rule before (code 8, then the end code, then the predicted code) took three. Sample 26
+now keeps code 7 (0.225 mV) where the rule before applied code 8 (0.233 mV).
 
 Before against after the trim was added, at tt, PED at mid-code, unit array extracted. Before is the previous
 commit (83c8d02), run with `signoff sim` in a copy beside this one; its 30-sample figures are those of the whole run at a04402e.

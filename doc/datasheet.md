@@ -61,8 +61,8 @@ against the supply or against R and C) were run outside the sign-off; `doc/cross
 
 ## Electrical characteristics
 
-Over the five corners, from the whole sign-off run at commit e377a53 (`bash .ci/run` in a fresh clone, SIGNOFF OPEN
-with only the noise row open), schematic with the unit array extracted; generated from that run's
+Over the five corners, from the whole sign-off run at commit 292c50c (`bash .ci/run` in a fresh clone, SIGNOFF OPEN
+with only the noise row open; every figure but the mismatch rows that of the run at e377a53), schematic with the unit array extracted; generated from that run's
 `build/signoff/rivaq/spec/values.csv` by `python3 -m rivaq.datasheet VALUES --limits signoff/rivaq.limits.toml
 signoff/rivaq.toml`. Min and max are over the corners, typ is tt; the 30-sample rows show their statistic at tt in
 both columns; "netlist" is signoff's label. Figures from the model rows (model_gain, model_ratio, low_inl_stretch)
@@ -90,7 +90,7 @@ channel the least margins agree within 0.17 deg and 0.21 dB at every corner (`do
 | low_inl_stretch | 0.1059 | 0.1751 | 0.4443 | % | ff_cold | ss_hot | schematic | at most 1 | Low-range INL from 64 pC to 3.84 nC, of full scale, shown by the model (stretch) |
 | train_detuned | 0.1138 | 0.2698 | 0.9752 | % | ff_cold | ss_hot | schematic | at most 2 | Pulse train with the pole-zero half a trim step short of the SiPM decay: every pulse read and triggered once |
 | channel_ready | 5.906 | 7.446 | 10.77 | us | ff_cold | ss_cold | schematic | at most 20 | Whole channel with its real loads: both baselines within 1 mV of final, time from the end of a 1 us and of a 100 us supply ramp (worst) |
-| ped_trimmed | 0.01223 | - | 0.233 | mV | tt sample 13 | tt sample 26 | schematic | at most 0.3 | High-range pedestal after trim: each sample at its own PED code (from operating points at code 8 and at code 0 or 15, linear), magnitude of OUT_HI idle minus 0.25 V |
+| ped_trimmed | 0.01227 | - | 0.225 | mV | tt sample 13 | tt sample 26 | schematic | at most 0.3 | High-range pedestal after trim: each sample at its own PED code (operating points at code 8 and at the code the design step predicts give the sample step, linear; the least residual read), magnitude of OUT_HI idle minus 0.25 V |
 | model_ratio | 49.53 | 49.71 | 50.48 |  | ss_cold | ff_hot | schematic | at least 49, at most 51 | The model's range ratio at 64 pC (high over low range, baseline-subtracted peaks of one pulse), fitted from the range split's and the shapers' block runs |
 
 Other figures printed by the benches: supply current 3.70 mA at tt (4.44 mW at 1.2 V, same run); gain 6.36 mV/pC
@@ -99,7 +99,7 @@ before the pedestal trim); largest internal shaper swing at 76.8 pC 0.376 V (inl
 
 ## Mismatch
 
-Thirty fixed-seed samples at tt, before trim unless said, from the whole run at e377a53 (schematic, unit array
+Thirty fixed-seed samples at tt, before trim unless said, from the whole run at 292c50c (schematic, unit array
 extracted):
 
 | figure | limit | value |
@@ -107,7 +107,7 @@ extracted):
 | range ratio at 64 pC, mean +- 3 sigma | 49 to 51 | 49.21 to 50.73 |
 | high-range pedestal, sigma | at most 2 mV | 1.017 mV |
 | comparator offset with the pedestal, referred to input charge, sigma | at most 0.6 pC | 0.370 pC |
-| pedestal after the PED trim, every sample (own row) | at most 0.3 mV | 0.012 to 0.233 mV |
+| pedestal after the PED trim, every sample (own row) | at most 0.3 mV | 0.012 to 0.225 mV |
 
 Away from tt (`make mismatch-corners`, 30 samples, before the pedestal trim, `doc/crossings.md`): pedestal and
 offset met at ss_cold and ff_hot; the range ratio missed, 48.92 at ss_cold and 51.42 at ff_hot at mean -/+ 3 sigma
@@ -119,7 +119,7 @@ gives the ratio within 49.32 to 50.70 at every corner.
 `rivaq/model.py` describes each range by its gain, intercept, pedestal, INL curve, clip and noise, fitted by the
 model bench from block runs at the corner (the buffer and range split with the SiPM: DC sweeps and a pulse
 transient; each shaper alone: AC transfer, DC sweep and pulses; `.noise` of the channel). It is checked against one
-transistor-level pulse of 38.4 pC at the same corner (row model_gain above: 0.04 to 0.20 % in the run at e377a53). From the runs of the
+transistor-level pulse of 38.4 pC at the same corner (row model_gain above: 0.04 to 0.20 % in the run at 292c50c). From the runs of the
 model bench with `signoff sim` at tt, ss_cold and ff_hot (README, "The model of errors and noise"):
 
 | figure (model) | tt | ss_cold | ff_hot |
@@ -202,7 +202,7 @@ model bench at tt; sources and method in `spectrum.md`). The model's electronics
 
 ## Rows not met
 
-- **Input noise**: 18.25 fC at ff_hot and 16.25 fC at ff_cold against 16 fC (run at e377a53, schematic with the
+- **Input noise**: 18.25 fC at ff_hot and 16.25 fC at ff_cold against 16 fC (runs at e377a53 and 292c50c, schematic with the
   array extracted); 13.4 to 15.8 fC at tt, ss_cold and ss_hot. Also missed at three crossed corners with fast R and
   C. Four attempts are recorded in `doc/open_rows.md`; a re-plan of the noise budget is the next work. The 8 fC
   stretch row is missed everywhere.

@@ -332,6 +332,27 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   with 153: on the slower machine the 20 minutes are met in one run and missed by 9 s in the other. Not met with
   margin; the cuts not yet made are one pedestal trial less a mismatch sample (from the nominal step) and the
   shorter records above, at their cost in accuracy.
+- **The tail: the model bench's runs one after another, the array behind the faults.** In the run at 20b13aa the
+  channel's rows ended at 923 s and its faults took the last 213 s: the ratio_units fault rebuilds the array's
+  extraction (34 s) and signoff extracts it again for the run (29 s), then the model bench runs at the five corners,
+  each running its trim search and seven simulations one after another (about 150 s with few cores busy). The
+  model bench now runs its simulations three at a time (the split's two beside the search; then the channel's
+  pulse beside the shapers'), and every trim search runs its two end codes at once: the same decks, the same
+  figures, the bench 53 s alone at tt. The mismatch bench's pedestal trim reads second the code that the design's
+  step predicts rather than the end code (one operating point a sample fewer, every sample at tt; sample 26 now
+  0.225 mV at code 7 where it was 0.233 mV at code 8), and its deck runs on KLU (15.3 against 20.5 CPU-minutes for
+  the 30 samples; figures within 0.05 %). KLU is not used elsewhere: at tt (each bench run beside its twin on the
+  default solver) it took 1.8 times the CPU time in the ready bench, a quarter more in the start-up bench and 10 %
+  more in the stab bench, the same in the model bench, 2 to 10 % less in the trains, inl and ripple (the trains'
+  decks stay as they are, since any change to them re-rolls the comparator-edge stops), and .noise stops with an
+  error under it. The run
+  at 4f47184 then took 1180 s: the channel's sign-off 1104 s, but at nice 10 the array's last samples waited behind
+  the faults' twenty processes and its own faults ran after them, to 1180 s. At the channel's priority (20195fa)
+  the array was done at 599 s but the run took 1235 s with 148 CPU-minutes: the array's sign-off alone takes 1513
+  CPU-seconds (281 s on the idle machine), 150 samples of 9 s, which now fell within the channel's rows. From zero,
+  Newton took 243 iterations for the array's operating point (4 of the 9 s, nearly all in the devices' loads); from a
+  nodeset on the gate at VDD - 0.34 V it takes 9, with ratios within 1e-5 at every corner. The run at 292c50c took
+  1146 s with 138 CPU-minutes (rows to 985 s, faults 161 s, the array done at 432 s) on the slower machine.
 
 ## Pedestal trim
 - **Narrow bit devices carried too little.** The first PED bits were one, two and four cells of the sink unit's

@@ -23,7 +23,7 @@ ff_hot and leaves the plan's I_Q budget, so it was not taken. Next we cut the se
 gain, and review a lower I_Q with it.
 
 Since then each bench finds its corner's own trim code and the array is extracted; neither was an attempt on the
-noise. At code 14 the fast corners read 18.25 fC (ff_hot) and 16.25 fC (ff_cold) in the whole runs at bc3159a and e377a53,
+noise. At code 14 the fast corners read 18.25 fC (ff_hot) and 16.25 fC (ff_cold) in the whole runs at bc3159a, e377a53 and 292c50c,
 about as at code 8 before, and the crossings with fast R and C miss the same way: 18.20 fC at ff_lowv_hot, 18.23 fC
 at ss_fastrc_hot and 16.25 fC at ss_fastrc_cold (`make crossings` at ab41b84). The row waits for the re-planned noise budget.
 
