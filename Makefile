@@ -13,7 +13,7 @@ MISMATCH_CORNERS := ss_cold ff_hot
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: setup test train linearity spectrum layout extracted layout-plot crossings mismatch-corners stab-compare trim-fixture plots
+.PHONY: setup test train linearity spectrum layout extracted layout-plot crossings mismatch-corners stab-compare trim-fixture plots array-noise
 
 setup:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
@@ -119,3 +119,9 @@ plots: setup extracted
 	  xargs -P 4 -L 1 sh -c 'signoff sim signoff/rivaq.toml $$0 --corner $$1 --out build/plots/$$0-$$1 > build/plots/$$0-$$1.log 2>&1; true'
 	$(PYTHON) -m rivaq.plot_datasheet doc/noise_ripple.png "tt=build/plots/noise-tt,ff_hot=build/plots/noise-ff_hot" \
 	  "tt=build/plots/ripple_sweep-tt,ss_hot=build/plots/ripple_sweep-ss_hot"
+
+# The unit array's output current noise per 2qI and its mirror's transfer, at one corner
+# (doc/open_rows.md, "Why the array gives more than 2 x 2qI_Q")
+CORNER ?= ff_hot
+array-noise: extracted
+	signoff sim signoff/rivaq.toml array_noise --corner $(CORNER) --out build/array-noise-$(CORNER)

@@ -27,6 +27,38 @@ noise. At code 14 the fast corners read 18.25 fC (ff_hot) and 16.25 fC (ff_cold)
 about as at code 8 before, and the crossings with fast R and C miss the same way: 18.20 fC at ff_lowv_hot, 18.23 fC
 at ss_fastrc_hot and 16.25 fC at ss_fastrc_cold (`make crossings` at ab41b84). The row waits for the re-planned noise budget.
 
+### Why the array gives more than 2 x 2qI_Q
+
+Measured at ff_hot, the array's units put 129 fC^2 at the input, 1.67 times what 2 x 2qI_Q predicts at their
+167 uA. `make array-noise` (bench `array_noise`, benches/array_noise.sp) holds the extracted array alone as the array
+bench does, feeds its diode side from an ideal I_Q (a source that adds no noise) and prints the high output's
+current noise per 2qI. At tt and at ff_hot (`signoff sim signoff/rivaq.toml array_noise --corner C`, I_Q 136.5 and
+137.1 uA as the bench sets it):
+
+| figure | tt | ff_hot |
+|---|---|---|
+| one high-side unit at 1 MHz, per 2q(I_Q/50) | 1.82 | 1.83 |
+| of which channel thermal noise (source idid) | 1.27 | 1.28 |
+| of which its correlated part (source igig) | 0.53 | 0.54 |
+| one diode-side unit at 1 MHz, through the mirror | 1.78 | 1.80 |
+| the whole output at 1 MHz, per 2qI_Q | 3.60 | 3.63 |
+| the whole output at 10 kHz (1/f added) | 6.60 | 6.04 |
+| mirror transfer at 1, 3.16 and 10 MHz | 0.99, 0.92, 0.60 | 0.99, 0.89, 0.53 |
+| one diode-side unit at 10 MHz | 0.64 | 0.51 |
+
+Each unit, in weak inversion at about 2.7 uA, gives 1.8 times the 2qI of an ideal weak-inversion device. The cause is
+the kit's model card: the lv PMOS (`sg13g2_lv_pmos_psp` in `sg13g2_moslv_parm.lib`) sets PSP's thermal-noise factor
+FNTO to 1.85, where the lv NMOS has 1.0. It is the model, not the operating point: one unit beside its diode (run by
+hand at ff_hot, not kept) gave 1.89, 1.87, 1.82, 1.69 and 1.45 times 2qI at 0.3, 1, 3.4, 10 and 30 uA, falling only
+as the unit leaves weak inversion. The 1/f noise is small in the shaper's band (a unit's flicker 0.014 times 2qI at
+1 MHz). Both sides together give 3.6 times 2qI_Q in the band, 1.8 times the estimate; the channel-level 1.67 is a
+little lower because the mirror's pole (the gate line's capacitance against the diode side's transconductance) rolls
+the diode side's noise off above a few MHz, while the high side's own noise reaches the output unfiltered there.
+
+So the array's budget line must be restated with the factor 1.8: at the measured 129 fC^2 for 167 uA, 100 fC^2 needs
+I_Q at most about 129 uA at the worst corner, against the 135 uA of the plan, while INL at ss_hot wants at least about
+119 uA there. The drawn array stays; the levers are I_Q's spread over the R corner, and the other lines of the budget.
+
 ## Range ratio away from typical (49 to 51 at mean +- 3 sigma): open at ss_cold and ff_hot
 
 The locked row draws its 30 samples at tt. `make mismatch-corners` draws 30 at ss_cold and at ff_hot as well; every
