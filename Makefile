@@ -13,7 +13,7 @@ MISMATCH_CORNERS := ss_cold ff_hot
 
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-.PHONY: setup test train linearity spectrum layout extracted layout-plot crossings mismatch-corners stab-compare trim-fixture plots array-noise
+.PHONY: setup test train linearity spectrum layout extracted layout-plot crossings mismatch-corners stab-compare trim-fixture plots array-noise noise-breakdown
 
 setup:
 	$(PYTHON) -m pip install --quiet --requirement requirements.txt
@@ -125,3 +125,9 @@ plots: setup extracted
 CORNER ?= ff_hot
 array-noise: extracted
 	signoff sim signoff/rivaq.toml array_noise --corner $(CORNER) --out build/array-noise-$(CORNER)
+
+# The noise bench at one corner (CORNER, above), its input noise by group of devices
+# (rivaq/noise_breakdown.py); the bench writes the table into its run folder.
+noise-breakdown: extracted
+	signoff sim signoff/rivaq.toml noise_breakdown --corner $(CORNER) --out build/noise-breakdown-$(CORNER)
+	cat build/noise-breakdown-$(CORNER)/spec/noise_breakdown/$(CORNER)/noise_breakdown.md
