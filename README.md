@@ -350,6 +350,7 @@ Other targets, outside CI:
 | `make linearity` | the model bench at tt, then both ranges from 1.28 pC to 3.84 nC by its model and their INL in `doc/linearity.png` |
 | `make spectrum` | the model bench at tt, then a 662 keV stream through BGO, a SiPM and the model into `doc/spectrum.png` |
 | `make plots` | the noise bench at tt and ff_hot and the ripple sweep at tt and ss_hot into `doc/noise_ripple.png` |
+| `make noise-breakdown` | the noise bench at one corner (`CORNER=ff_hot` by default) with each device's noise integrated from the noise1 spectra, tabled by group of devices in fC^2 at the input, 1/f and white (`doc/open_rows.md`) |
 | `make array-noise` | the unit array alone at one corner (`CORNER=ff_hot` by default): its output current noise per 2qI, a unit's by noise source, and the mirror's transfer (`doc/open_rows.md`) |
 
 `signoff` is a tool this project needs and does not contain. It runs the benches at every corner and holds each

@@ -206,5 +206,25 @@ model bench at tt; sources and method in `spectrum.md`). The model's electronics
   array extracted); 13.4 to 15.8 fC at tt, ss_cold and ss_hot. Also missed at three crossed corners with fast R and
   C. Four attempts are recorded in `doc/open_rows.md`; a re-plan of the noise budget is the next work. The 8 fC
   stretch row is missed everywhere.
+
+  Input noise by group at ff_hot, code 14 (`make noise-breakdown CORNER=ff_hot` at commit 22d06af, schematic with the
+  array extracted), against the noise budget of the redesign (`doc/open_rows.md`); the array's units give 1.8 times 2qI each, the kit's PMOS
+  thermal-noise factor (`make array-noise`, `doc/open_rows.md`):
+
+  | group | fC^2 | fC | share | 1/f fC^2 | white fC^2 | below 10 kHz | budget fC^2 |
+  |---|---:|---:|---:|---:|---:|---:|---:|
+  | array units, diode side and high side | 129.6 | 11.38 | 38.9 % | 1.0 | 128.5 | 0.3 % | 100 |
+  | IN idle sinks, high idle sink, its cascode and bias | 37.7 | 6.14 | 11.3 % | 1.0 | 36.6 | 1.5 % | 25 |
+  | cascode-gate follower, sink line | 4.5 | 2.11 | 1.3 % | 0.1 | 4.3 | 0.0 % | 4 |
+  | regulating amplifier | 28.1 | 5.30 | 8.4 % | 4.4 | 23.7 | 0.0 % | 20 |
+  | shaper stage 1 (pair, loads, R1) | 31.0 | 5.57 | 9.3 % | 2.7 | 28.3 | 1.7 % | 18 |
+  | pole-zero resistors | 18.7 | 4.33 | 5.6 % | 0.0 | 18.7 | 0.1 % | 8 |
+  | shaper stage 2 (pair, loads, R2) | 61.5 | 7.84 | 18.5 % | 7.9 | 53.6 | 4.2 % | 20 |
+  | output RC | 5.6 | 2.36 | 1.7 % | 0.0 | 5.6 | 0.1 % | 3 |
+  | shaper reference filters (VCM, VCM2) | 11.1 | 3.33 | 3.3 % | 0.0 | 11.1 | 66.1 % | 4 |
+  | low range (low shaper, low unit, its cascode and idle sink) | 0.1 | 0.24 | 0.0 % | 0.0 | 0.1 | 36.3 % | - |
+  | bias and the rest | 5.3 | 2.29 | 1.6 % | 1.4 | 3.8 | 52.0 % | 5 |
+  | total | 333.1 | 18.25 | 100.0 % | 18.6 | 314.5 | 4.2 % | 207 (14.4 fC) |
+
 - **Range ratio away from tt**: 48.92 at ss_cold and 51.42 at ff_hot (30 samples, before the pedestal trim) against
   49 to 51; met at tt.

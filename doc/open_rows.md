@@ -27,6 +27,37 @@ noise. At code 14 the fast corners read 18.25 fC (ff_hot) and 16.25 fC (ff_cold)
 about as at code 8 before, and the crossings with fast R and C miss the same way: 18.20 fC at ff_lowv_hot, 18.23 fC
 at ss_fastrc_hot and 16.25 fC at ss_fastrc_cold (`make crossings` at ab41b84). The row waits for the re-planned noise budget.
 
+### Noise by group at the worst corner, before the redesign
+
+`make noise-breakdown CORNER=ff_hot` (rivaq/noise_breakdown.py, at commit 22d06af: the noise bench at ff_hot at its
+own trim code 14, schematic with the unit array extracted, each device's output noise integrated from the noise1
+spectra) against the noise budget that the redesign works to: 207 fC^2 (14.4 fC) on the schematic at the worst
+corner and at the crossing ss_fastrc_hot, which leaves 10 % of the 16 fC row for extraction:
+
+| group | fC^2 | fC | share | 1/f fC^2 | white fC^2 | below 10 kHz | budget fC^2 |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| array units, diode side and high side | 129.6 | 11.38 | 38.9 % | 1.0 | 128.5 | 0.3 % | 100 |
+| IN idle sinks, high idle sink, its cascode and bias | 37.7 | 6.14 | 11.3 % | 1.0 | 36.6 | 1.5 % | 25 |
+| cascode-gate follower, sink line | 4.5 | 2.11 | 1.3 % | 0.1 | 4.3 | 0.0 % | 4 |
+| regulating amplifier | 28.1 | 5.30 | 8.4 % | 4.4 | 23.7 | 0.0 % | 20 |
+| shaper stage 1 (pair, loads, R1) | 31.0 | 5.57 | 9.3 % | 2.7 | 28.3 | 1.7 % | 18 |
+| pole-zero resistors | 18.7 | 4.33 | 5.6 % | 0.0 | 18.7 | 0.1 % | 8 |
+| shaper stage 2 (pair, loads, R2) | 61.5 | 7.84 | 18.5 % | 7.9 | 53.6 | 4.2 % | 20 |
+| output RC | 5.6 | 2.36 | 1.7 % | 0.0 | 5.6 | 0.1 % | 3 |
+| shaper reference filters (VCM, VCM2) | 11.1 | 3.33 | 3.3 % | 0.0 | 11.1 | 66.1 % | 4 |
+| low range (low shaper, low unit, its cascode and idle sink) | 0.1 | 0.24 | 0.0 % | 0.0 | 0.1 | 36.3 % | - |
+| bias and the rest | 5.3 | 2.29 | 1.6 % | 1.4 | 3.8 | 52.0 % | 5 |
+| total | 333.1 | 18.25 | 100.0 % | 18.6 | 314.5 | 4.2 % | 207 (14.4 fC) |
+
+The devices' powers sum to onoise_total squared within 0.003 %, and the total equals the noise bench's 18.25 fC. The
+array line holds the high cascode too, the idle sinks' line the pedestal trim, the regulating amplifier the
+common-gate device; the low shaper has a line of its own. Against the first measurement (351 fC^2 at code 8 with the
+array as its schematic) the shaper's second stage reads 61.5 fC^2 against 71 and the pole-zero resistors 18.7
+against 21; the rest agrees within a few fC^2. The same run at tt (code 8) gives 250.0 fC^2 (15.81 fC): array 99.8,
+idle sinks 30.1, shaper stage 2 46.4, stage 1 21.6. The lines over their budget by the most: stage 2 (+41.5), the array
+(+29.6), the idle sinks (+12.7), stage 1 (+13.0), the pole-zero resistors (+10.7), the regulating amplifier (+8.1)
+and the reference filters (+7.1).
+
 ### Why the array gives more than 2 x 2qI_Q
 
 Measured at ff_hot, the array's units put 129 fC^2 at the input, 1.67 times what 2 x 2qI_Q predicts at their
