@@ -364,7 +364,7 @@ whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 |---|---|
 | circuits/ | one SPICE subcircuit a block: `rcg_buffer`, `unit_array`, `range_split`, `shaper`, `hyst_comparator`, `beta_bias`, `ped_trim`, and the top `rivaq_channel` |
 | benches/ | the SiPM model, the channel's bench fixture, the block fixtures (the high shaper's for the trim search and the model, the low shaper's, the buffer and range split's), one ngspice deck a bench, the array's deck and the crossed corners' configuration |
-| rivaq/ | the measurements in Python: pulse heights, linearity, the trim search and train, the pedestal trim's transfer and check, loop gain by Tian's method, start-up settling, the crossed-corner tables; the model of errors and noise, its bench and the linearity plot |
+| rivaq/ | the measurements in Python: pulse heights, linearity, the trim search and train, the pedestal trim's transfer and check, loop gain by Tian's method, start-up settling, the crossed-corner tables, the noise by group of devices; the model of errors and noise, its bench and the linearity plot |
 | tests/ | tests of the measurements; `tests/cases/` holds the inputs we wrote, `tests/faults/` the planted faults |
 | layout/ | the KLayout script that draws the unit array, the script that merges the extraction's fingers, and the plot |
 | signoff/ | the sign-off configurations (the channel, and the drawn unit array alone), the locked limits and the list of open items |
