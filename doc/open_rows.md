@@ -58,6 +58,14 @@ idle sinks 30.1, shaper stage 2 46.4, stage 1 21.6. The lines over their budget 
 (+29.6), the idle sinks (+12.7), stage 1 (+13.0), the pole-zero resistors (+10.7), the regulating amplifier (+8.1)
 and the reference filters (+7.1).
 
+The largest single devices in that run (each device's power integrated from the same table; run's folder
+`build/noise-breakdown-ff_hot`): stage 2's PMOS input pair, xm2a and xm2b, 21.8 fC^2 each (43.6 of the stage's 61.5,
+about 3.7 each of it 1/f); Rs of the pole-zero network (xrs, 2 kohm) 15.5; R2 9.9; the VCM2 filter's 1 Mohm 8.3; the
+regulating amplifier's PMOS input pair 7.9 and 7.6; R1 7.2; stage 1's PMOS loads 6.5 and 6.1; stage 1's NMOS pair
+4.3 and 4.2; the output resistor 5.5; each of the 50 high-side array units 1.4. Every lv PMOS in the kit carries the
+thermal-noise factor 1.85 found for the array below, so the PMOS pairs and loads on this list give 1.85 times the
+thermal noise of an NMOS at the same gm.
+
 ### Why the array gives more than 2 x 2qI_Q
 
 Measured at ff_hot, the array's units put 129 fC^2 at the input, 1.67 times what 2 x 2qI_Q predicts at their
