@@ -58,6 +58,12 @@ idle sinks 30.1, shaper stage 2 46.4, stage 1 21.6. The lines over their budget 
 (+29.6), the idle sinks (+12.7), stage 1 (+13.0), the pole-zero resistors (+10.7), the regulating amplifier (+8.1)
 and the reference filters (+7.1).
 
+At the crossing ss_fastrc_hot (ss transistors, fast R and C, 1.08 V, 85 C; `signoff sim benches/crossings.toml
+noise_breakdown --corner ss_fastrc_hot`, same commit, code 14) the total is 332.3 fC^2 (18.23 fC, as `make
+crossings` read it): array 124.6, idle sinks 36.4, follower 3.4, regulating amplifier 29.0, stage 1 35.5, pole-zero
+18.6, stage 2 63.8, output RC 5.5, reference filters 10.8, the rest 4.7. The array reads as at ff_hot although its
+transistors are slow: I_Q follows the bias resistor, which is fast there.
+
 The largest single devices in that run (each device's power integrated from the same table; run's folder
 `build/noise-breakdown-ff_hot`): stage 2's PMOS input pair, xm2a and xm2b, 21.8 fC^2 each (43.6 of the stage's 61.5,
 about 3.7 each of it 1/f); Rs of the pole-zero network (xrs, 2 kohm) 15.5; R2 9.9; the VCM2 filter's 1 Mohm 8.3; the
