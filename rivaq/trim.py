@@ -118,18 +118,17 @@ def search(folder, fixture):
         ngspice.run(tail_deck(code, fixture, f"{name}.txt"), folder, name)
         return read_tail(Path(folder) / f"{name}.txt")
 
-    def tail(code):
-        if code not in found:
-            found[code] = simulate(code)
-            print(f"trim code {code:2d} on the {fixture}: tail {found[code][0] * 1e3:+.3f} mV")
-        return found[code][0]
-
     # the bracket's two end codes, which every search reads first, are two runs at once
     ends = (CODES[0], CODES[-1])
     with ThreadPoolExecutor(max_workers=len(ends)) as pool:
-        for code, result in zip(ends, list(pool.map(simulate, ends))):
-            found[code] = result
-            print(f"trim code {code:2d} on the {fixture}: tail {result[0] * 1e3:+.3f} mV")
+        ready = dict(zip(ends, pool.map(simulate, ends)))
+
+    def tail(code):
+        if code not in found:
+            found[code] = ready.pop(code) if code in ready else simulate(code)
+            print(f"trim code {code:2d} on the {fixture}: tail {found[code][0] * 1e3:+.3f} mV")
+        return found[code][0]
+
     code, re_arms = choose_code(tail)
     if not re_arms:
         print(f"no trim code leaves the tail at or below baseline on the {fixture}")
