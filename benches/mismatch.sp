@@ -62,11 +62,12 @@ echo "offset_pc = $&offset_pc"
 * against 5 to 11 s, but failed at points of the stab bench after small changes to the circuit.
 let ped_mv = (v(out_hi)[0] - 0.25) * 1e3
 echo "ped trial 1: code 8, OUT_HI idle - 0.25 V = $&ped_mv mV"
-echo "ped_step_guess_mv = 0.48"
+set ped_step_guess = 0.48
+echo "ped_step_guess_mv = $ped_step_guess"
 set ped_at_8 = "$&ped_mv"
 set ped_chosen = 8
 set ped_residual = "$&ped_mv"
-let ped_guess = 8 + floor(ped_mv / 0.48 + 0.5)
+let ped_guess = 8 + floor(ped_mv / $ped_step_guess + 0.5)
 if ped_guess < 0
   let ped_guess = 0
 end
