@@ -286,12 +286,6 @@ def breakdown(table, listed, gain_v_per_c):
     return [Row(group.label, *sums[group.key]) for group in GROUPS]
 
 
-def device_sum_v2(table, listed):
-    """The output power of every device, summed."""
-    frequency = column(table, "frequency")
-    return sum(output_power_v2(frequency, column(table, columns(device)[0])) for device in listed)
-
-
 def check_pct(sum_v2, onoise_total_v):
     """How far the devices' summed output power lies from noise2's onoise_total squared, in %."""
     return (sum_v2 / onoise_total_v ** 2 - 1) * 100
@@ -350,7 +344,9 @@ def main(folder):
     gain_v_per_c = printed["gain_mv_pc"] * 1e9
     table = read_devices(Path(folder) / TABLE, listed)
     rows = breakdown(table, listed, gain_v_per_c)
-    check = check_pct(device_sum_v2(table, listed), printed["output_noise_uv"] * 1e-6)
+    # every device lands in one group, so the groups' powers, back at the output, are the devices' sum
+    device_sum_v2 = total_row(rows).total_fc2 * gain_v_per_c ** 2 * 1e-30
+    check = check_pct(device_sum_v2, printed["output_noise_uv"] * 1e-6)
     band_hz = column(table, "frequency")[[0, -1]]
     text = report(rows, ngspice.environment("SIGNOFF_CORNER"), found.code, band_hz, check)
     (Path(folder) / REPORT).write_text(text)
