@@ -71,7 +71,7 @@ README gives the latest whole runs.
      - medium
      - One thread a run; decks save only the nodes they read; the mismatch bench is one 6.7 us transient whose pedestal trim starts from its own operating point; each trim search interpolates (four short runs); the trains step at most 6 ns, one train a bench; the bias start-up records end 40 us after the ramp, and a ready bench keeps the long records; the array's sign-off runs beside the channel's; the stab sweep runs each loop on its block fixture, where an operating point costs a sixth of the channel's at a lower priority.
      - CI wall time, recorded in the README
-     - the run at a04402e took 40 min on 8 cores, the one at 199e71c 26.5 min, at bc3159a 1207 s; at e377a53, with the stab sweep on the block fixtures, 1004 s; at bf76b4e and c318281 1144 and 1209 s on a machine running a quarter to a third slower; at 292c50c, with the model bench's runs three at a time, the mismatch trim one operating point shorter and the array's operating point from a nodeset, 1146 s on the slower machine, 1092 s at e49fbee and 1051 s at 1b376b0 (README)
+     - the run at a04402e took 40 min on 8 cores, the one at 199e71c 26.5 min, at bc3159a 1207 s; at e377a53, with the stab sweep on the block fixtures, 1004 s; at bf76b4e and c318281 1144 and 1209 s on a machine running a quarter to a third slower; at 292c50c, with the model bench's runs three at a time, the mismatch trim one operating point shorter and the array's operating point from a nodeset, 1146 s on the slower machine, 1092 s at e49fbee and 1051 s at 1b376b0 and 1023 s at 93ac6b9 (README)
    * - S1
      - The sigma rows took absolute values, which read a true sigma about 40 % low
      - high

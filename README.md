@@ -57,7 +57,8 @@ once, by 9 s. Cut since then:
 The run at 20195fa, with the array at the channel's priority but without its nodeset, took 1235 s with 148
 CPU-minutes, the array's whole work then falling within the channel's rows. The run at 292c50c has 54 s of margin
 on the slower machine, and the next two, at e49fbee (documents only) and 1b376b0 (with the noise breakdown and the array noise bench, which
-no row runs), took 1092 s with 130 CPU-minutes and 1051 s with 121, every figure the same; on the machine of the run at e377a53 it would take about 900 s (an estimate, scaled
+no row runs), took 1092 s with 130 CPU-minutes and 1051 s with 121, every figure the same; the last, at 93ac6b9 (three
+small clean-ups with identical output), 1023 s with 123; on the machine of the run at e377a53 it would take about 900 s (an estimate, scaled
 by the mismatch sample's times above). The run at 48f4bc3, before the stab sweep moved to the block fixtures, took 1347 s.
 What the time went on and what was cut is in `doc/failures.md` ("Sign-off time").
 

@@ -353,7 +353,7 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   Newton took 243 iterations for the array's operating point (4 of the 9 s, nearly all in the devices' loads); from a
   nodeset on the gate at VDD - 0.34 V it takes 9, with ratios within 1e-5 at every corner. The run at 292c50c took
   1146 s with 138 CPU-minutes (rows to 985 s, faults 161 s, the array done at 432 s) on the slower machine, and
-  the next, at e49fbee (documents only), 1092 s with 130, and at 1b376b0 1051 s with 121.
+  the next, at e49fbee (documents only), 1092 s with 130, and at 1b376b0 1051 s with 121, at 93ac6b9 1023 s with 123.
 
 ## Pedestal trim
 - **Narrow bit devices carried too little.** The first PED bits were one, two and four cells of the sink unit's
