@@ -120,3 +120,9 @@ README gives the latest whole runs.
      - `make crossings` runs noise, ripple, inl, stab, startup, power and train at six crossings (doc/crossings.md).
      - make crossings
      - noise missed at ff_lowv_hot (18.2 fC), ss_fastrc_hot (18.3) and ss_fastrc_cold (16.3), pending with the noise row; every other row met at every crossing (doc/crossings.md)
+   * - N1
+     - Documents overstated the ready time after a few-microsecond dropout, IN at 12 mA, the hysteresis, and omitted the noise band
+     - low
+     - Narrowed in words in datasheet and README; circuit unchanged
+     - runs outside the benches
+     - none given

@@ -4,13 +4,15 @@ Rivaq is a two-range charge channel for a silicon photomultiplier (SiPM) reading
 gamma spectrometry. It is built in IHP SG13G2 from sg13_lv MOS, rsil, rppd and cap_cmim only, runs from one supply of
 1.08 to 1.32 V and works from -40 to 85 C.
 
-The SiPM current is taken by a regulated common-gate buffer that holds the input at 0.20 V. A PMOS unit array (50
-diode units, 50 high-range units, 1 low-range unit on one gate) mirrors it 1:1 into the high range (1.28 to 76.8 pC)
-and 1:50 into the low range (64 pC to 3.84 nC). Each range has a CR-RC2 shaper with 120 ns peaking and a pole-zero
-that cancels the BGO's 300 ns decay, so 76.8 pC and 3.84 nC both give 0.48 V above a baseline near 0.25 V. A
-hysteresis comparator on the high range gives the trigger, and a beta-multiplier bias with start-up feeds every
-block. A power-on timer (PON) holds the reference filters pre-charged for about 160 us after the bias starts.
-A 4-bit trim, PED<3:0>, sets the high range's idle baseline to 0.25 V in steps of 0.48 mV.
+The SiPM current is taken by a regulated common-gate buffer that holds the input at 0.20 V at idle; the input dips
+slightly during high-range pulses and falls toward VSS at the 12 mA peak of the largest low-range pulses, where the
+buffer's regulating amplifier runs out of range. A PMOS unit array (50 diode units, 50 high-range units, 1 low-range
+unit on one gate) mirrors it 1:1 into the high range (1.28 to 76.8 pC) and 1:50 into the low range (64 pC to
+3.84 nC). Each range has a CR-RC2 shaper with 120 ns peaking and a pole-zero that cancels the BGO's 300 ns decay, so
+76.8 pC and 3.84 nC both give 0.48 V above a baseline near 0.25 V. A hysteresis comparator on the high range gives
+the trigger, and a beta-multiplier bias with start-up feeds every block. A power-on timer (PON) holds the reference
+filters pre-charged for about 160 us after the bias starts from a discharged chip (not after a short dropout:
+"Start-up", below). A 4-bit trim, PED<3:0>, sets the high range's idle baseline to 0.25 V in steps of 0.48 mV.
 
 ```
  SiPM 100p    +-------------+        +----------------------------+ high +--------+ OUT_HI +-------+
@@ -94,6 +96,9 @@ Table as signoff wrote it for that run (`build/signoff/rivaq/spec/table.md`), ro
 | Channel ready: both baselines within 1 mV (own row) | at most 20 us | 10.77 (ss_cold) | 5.91 to 10.77 | met |
 | Pedestal after the PED trim, 30 samples at tt (own row) | at most 0.3 mV, every sample | 0.225 (sample 26) | 0.012 to 0.225 | met |
 | The model's range ratio at 64 pC (own row) | 49 to 51 | 49.53 (ss_cold) | 49.53 to 50.48 | met |
+
+The noise rows are the noise bench's `.noise` at OUT_HI integrated from 100 Hz to 1 GHz, referred to the input by the
+gain of one 38.4 pC pulse (baseline to peak); the channel is DC-coupled, so a band reaching lower reads more.
 
 Both planted faults were caught in that run (signoff: "faults 2 of 2 items passed"): with the start-up resistor
 open the bias took 40 us at ss_cold (a lower bound: the record's length) and 10.32 us at ff_cold against 10 us;
@@ -305,6 +310,13 @@ records both baselines until 100 us after the timer's release, and the channel_r
 from the end of the ramp until both stay within 1 mV of final. The bias currents do not take part in the release:
 when the start-up bench still recorded 261 and 360 us (tt), none moved by more than 3e-5 of its value later than
 15 us after the ramp.
+
+These times hold for a start from a discharged chip: both benches ramp VDD from 0 V, and neither runs a dropout. The
+timer's 26 pF discharges only through the timer device's drain junction and its 1 Mohm, so after a supply dropout of
+a few microseconds it is still charged when VDD returns and the timer does not restart: PON does not rise and the
+reference filters are not pre-charged. The bias currents settle as after a start, but the baselines take far longer
+than 20 us to settle, moving by tens of millivolts meanwhile, and TRIG can fire with no input. This was seen in runs
+of a dropout outside the project's benches; no figure for it is given.
 
 ### Crossed corners and mismatch away from typical
 

@@ -9,14 +9,14 @@ since every other block is still a schematic.
 ## The IP
 
 Rivaq reads the charge of one silicon photomultiplier (SiPM) behind a BGO scintillator in two ranges at once: the
-high range from 1.28 to 76.8 pC and the low range from 64 pC to 3.84 nC, each to 0.48 V above a baseline near
-0.25 V at its own output, with a trigger on the high range. A regulated common-gate buffer holds the SiPM's
-terminal at 0.20 V and passes its current to a PMOS unit array (50 diode units, 50 high-range units, 1 low-range
-unit on one gate), which copies it 1:1 and 1:50. Each copy drives a CR-RC2 shaper with 120 ns peaking and a
-pole-zero that cancels the BGO's 300 ns decay (PZ<3:0>); a pedestal trim (PED<3:0>) sets the high range's
-baseline. A continuous-time comparator with 1.5 to 2 mV of hysteresis fires TRIG when OUT_HI crosses VTH. A
-beta-multiplier bias with start-up and a power-on timer (PON) feeds every block. Supply 1.08 to 1.32 V, -40 to
-85 C, sg13_lv devices, rppd, rsil and cap_cmim only.
+high range from 1.28 to 76.8 pC and the low range from 64 pC to 3.84 nC, each to 0.48 V above a baseline near 0.25 V
+at its own output, with a trigger on the high range. A regulated common-gate buffer holds the SiPM's terminal at
+0.20 V at idle (IN in the pin table) and passes its current to a PMOS unit array (50 diode units, 50 high-range
+units, 1 low-range unit on one gate), which copies it 1:1 and 1:50. Each copy drives a CR-RC2 shaper with 120 ns
+peaking and a pole-zero that cancels the BGO's 300 ns decay (PZ<3:0>); a pedestal trim (PED<3:0>) sets the high
+range's baseline. A continuous-time comparator with hysteresis (1.5 to 2 mV by design; "Setting VTH") fires TRIG
+when OUT_HI crosses VTH. A beta-multiplier bias with start-up and a power-on timer (PON) feeds every block. Supply
+1.08 to 1.32 V, -40 to 85 C, sg13_lv devices, rppd, rsil and cap_cmim only.
 
 ```
  SiPM 100p    +-------------+        +----------------------------+ high +--------+ OUT_HI +-------+
@@ -35,7 +35,7 @@ beta-multiplier bias with start-up and a power-on timer (PON) feeds every block.
 
 | pin | direction | level | driven by, or drives |
 |---|---|---|---|
-| IN | analog input (current sink) | held at VREF_IN, 0.20 V; takes the SiPM's anode current, up to 12 mA peak at 3.84 nC | the SiPM (100 pF in the benches) through about 1 nH of bond wire |
+| IN | analog input (current sink) | at VREF_IN, 0.20 V, at idle; dips slightly during high-range pulses and falls toward VSS at the 12 mA peak of the largest low-range pulses, where the regulating amplifier runs out of range, so the SiPM's bias rises by up to 0.20 V there (the charge held meanwhile on the SiPM comes out later, and the low range stays on its line: row train); takes the SiPM's anode current, up to 12 mA peak at 3.84 nC | the SiPM (100 pF in the benches) through about 1 nH of bond wire |
 | VTH | analog input, MOS gate | set 3 mV above OUT_HI's baseline (below) | an external DAC or divider; the benches drive it through 1 kohm |
 | PZ3..PZ0 | static digital inputs | VSS or VDD; code 8 (1000) nominal | board straps or a register; the benches drive each through 1 kohm |
 | PED3..PED0 | static digital inputs | VSS or VDD; code 8 (1000) adds no shift | board straps or a register; the benches drive each through 1 kohm |
@@ -53,7 +53,7 @@ beta-multiplier bias with start-up and a power-on timer (PON) feeds every block.
 | temperature | -40 C | 27 C | 85 C |
 | SiPM capacitance on IN (the noise and stability rows hold it at) | | 100 pF | |
 | SiPM pulse: 40 ns linear rise, 300 ns decay (BGO) | | | |
-| supply ramp at power-up (start-up rows) | 1 us | | 100 us |
+| supply ramp at power-up from 0 V, a discharged chip (start-up rows; not after a short dropout, "Start-up and ready time") | 1 us | | 100 us |
 
 The five corners of every row: tt (1.2 V, 27 C), ss at 1.08 V with -40 C and 85 C, ff at 1.32 V with -40 C and
 85 C, with the kit's slow resistors and capacitors at ss and fast ones at ff. Six crossed corners (the transistors
@@ -92,6 +92,11 @@ channel the least margins agree within 0.17 deg and 0.21 dB at every corner (`do
 | channel_ready | 5.906 | 7.446 | 10.77 | us | ff_cold | ss_cold | schematic | at most 20 | Whole channel with its real loads: both baselines within 1 mV of final, time from the end of a 1 us and of a 100 us supply ramp (worst) |
 | ped_trimmed | 0.01227 | - | 0.225 | mV | tt sample 13 | tt sample 26 | schematic | at most 0.3 | High-range pedestal after trim: each sample at its own PED code (operating points at code 8 and at the code the design step predicts give the sample step, linear; the least residual read), magnitude of OUT_HI idle minus 0.25 V |
 | model_ratio | 49.53 | 49.71 | 50.48 |  | ss_cold | ff_hot | schematic | at least 49, at most 51 | The model's range ratio at 64 pC (high over low range, baseline-subtracted peaks of one pulse), fitted from the range split's and the shapers' block runs |
+
+The noise rows (noise, noise_stretch) are the noise bench's: `.noise` at OUT_HI integrated from 100 Hz to 1 GHz,
+referred to the input by the gain of one 38.4 pC pulse (baseline to peak). The channel is DC-coupled through the
+pole-zero network, so the front end's 1/f noise reaches OUT_HI with no low-frequency roll-off, and the figure grows
+as the band's lower end moves down.
 
 Other figures printed by the benches: supply current 3.70 mA at tt (4.44 mW at 1.2 V, same run); gain 6.36 mV/pC
 at tt from a 38.4 pC pulse and output noise 100.6 uV rms at tt and 121 uV at ff_hot (noise bench, `make plots`
@@ -154,16 +159,29 @@ at tt every sample trimmed to within 0.3 mV with two reads (row ped_trimmed, bel
 The bias starts within a few microseconds of the supply; PON then holds every filtered reference pre-charged for
 about 160 us, which covers a 100 us supply ramp. Bias start-up (every bias current within 1 % of final) and channel
 ready (both baselines within 1 mV of final), from the end of a 1 us and of a 100 us ramp, are in the table above
-(rows startup and channel_ready). The comparator is not held off during start-up: VTH should be raised above the
-rail or TRIG ignored until the channel is ready.
+(rows startup and channel_ready). Both rows hold for a start from a discharged chip: the benches ramp VDD from 0 V
+and run no dropout. The comparator is not held off during start-up: VTH should be raised above the rail or TRIG
+ignored until the channel is ready.
+
+After a supply dropout of a few microseconds the timer does not restart. Its 26 pF discharges only through the timer
+device's drain junction and its 1 Mohm, so it is still charged when VDD returns: PON does not rise, the reference
+filters are not pre-charged, and the shapers' filtered references recover on their own 1 Mohm time constants. The
+bias currents settle within the startup row's 10 us, but the baselines take far longer than 20 us to settle, moving
+by tens of millivolts meanwhile, and TRIG can fire with no input. This was seen in runs of a dropout outside the
+project's benches; no bench of the project runs one and no figure for it is given here. After such a dropout, raise
+VTH above the rail or ignore TRIG until the baselines have settled.
 
 ## Setting VTH
 
 Set VTH 3 mV above OUT_HI's baseline, as the train bench does (baseline from the channel's operating point at its
 trim code). Then 1.28 pC (8 mV at the output) triggers with margin, and noise (about 0.1 mV rms at OUT_HI) triggers
-rarely. The comparator trips at VTH plus its offset (2.5 mV sigma in the budget) and releases 1.5 to 2 mV below. The
-baseline moves with the corner (0.23 V at ss_cold to 0.27 V at ff_hot before PED trim), so VTH should follow the
-measured baseline after PED trim, not a fixed voltage.
+rarely. The comparator trips at VTH plus its offset (2.5 mV sigma in the budget) and releases its hysteresis below:
+1.5 to 2 mV by design, a current I_h across the source resistor R_s, which no bench of the project measures. I_h,
+from a one-finger PMOS copy, and R_s, in rppd, move apart over the corners: in a DC sweep of VTH both ways on the
+idle channel, run outside the project's benches, the hysteresis sat at or just under 1.5 mV at tt, ss_hot and
+ff_cold, within the range at ff_hot, and below 1.5 mV at ss_cold. The baseline moves with the corner (0.23 V at
+ss_cold to 0.27 V at ff_hot before PED trim), so VTH should follow the measured baseline after PED trim, not a fixed
+voltage.
 
 ## Drawn area
 

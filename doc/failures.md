@@ -104,6 +104,16 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   integration its edge near the bond wire cut the step to 1e-19 s ('timestep too small'). The start-up deck
   integrates with the trapezoidal rule, as the train's decks do. With steps of up to 200 ns it still stopped there
   when the timer was lengthened, until the package pin's capacitance was added to the bench (below).
+- **Ready time given for any start.** The documents gave the ready time for every 1 to 100 us ramp, but both
+  start-up benches ramp VDD from 0 V. The timer's 26 pF discharges only through the timer device's drain junction and
+  its 1 Mohm, so after a dropout of a few microseconds it is still charged when VDD returns: PON does not rise, the
+  reference filters are not pre-charged, and the baselines settle far later than 20 us, moving by tens of
+  millivolts, with TRIG firing with no input (runs of a dropout outside the benches). The datasheet and README now
+  give the ready time for a start from a discharged chip and say what a dropout does; the circuit is unchanged.
+- **Hysteresis given as a measured range.** The documents gave 1.5 to 2 mV, the comparator's design value, which no
+  bench measures. I_h, from a one-finger PMOS copy, and R_s, in rppd, move apart over the corners; a DC sweep of VTH
+  on the idle channel, outside the benches, read it at or just under 1.5 mV at tt and below 1.5 mV at ss_cold. The
+  datasheet now gives 1.5 to 2 mV as the design value and says so.
 
 ## Channel
 - **Supply ripple through the array gate.** The array gate follows the supply, so its capacitance to ground (mostly
@@ -111,6 +121,11 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   shaper: about 21 fC per pF at 3 MHz, and 36 to 46 fC in all against the 32 fC row. A 2 pF cap_cmim from VDD to IN
   puts the same charge into IN, so the input device carries it and the array current stays put. With the ripple
   cancelled there, the input loop's compensation went from 40 to 60 pF for phase margin.
+- **IN said to be held at 0.20 V up to 12 mA.** The regulating amplifier runs out of range toward 12 mA, and the
+  common-gate device then finds its gate drive by IN falling: at the peak of the largest low-range pulses IN falls
+  toward VSS (runs outside the benches). The charge held meanwhile on the SiPM's capacitance comes out later and the
+  low range stays on its line, so no row is missed. The datasheet's pin table and the README now say that IN sits at
+  VREF_IN at idle only.
 
 ## Benches and measurements
 - **Noise bench gave no data.** A `.save` of one node left `.noise` nothing to work with. The deck saves everything.
@@ -178,6 +193,10 @@ come from the Python stream of `rivaq/spectrum.py`. None comes from the model.
   the channel still starts from leakage and the capacitive kicks of a 1 us ramp, in 9.3 us at tt and 9.1 us at ss_hot
   against 4.3 and 5.2 us, and misses the 10 us row only at ff_cold (10.5 us) and ss_cold (still moving at the end of
   the record). Not mended yet: the fault needs a bench point where a core without start-up stays off.
+- **Noise figures given without their band.** The channel is DC-coupled through the pole-zero network, so the
+  front end's 1/f noise reaches OUT_HI with no low-frequency roll-off and the integrated figure grows as the band's
+  lower end moves down; the documents did not say which band. The datasheet and README now state the noise bench's
+  band, 100 Hz to 1 GHz, and the 38.4 pC pulse whose gain refers the output noise to the input.
 
 ## Unit array layout
 - **Via2 arrays too dense.** The first DRC run of the array found 777 V2.b1 markers. Via2 arrays larger than 3 x 3
